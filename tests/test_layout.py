@@ -1,0 +1,217 @@
+# ==============================================================================
+# test_layout.py
+# Floorplan, router and port labels of the amplifier layout
+# ==============================================================================
+import itertools
+from dataclasses import replace
+
+import klayout.db as db
+import pytest
+
+from haavo import circuit
+from haavo.layout import amplifier, route
+
+METALS = (route.METAL1, route.METAL2, route.METAL3, route.METAL4)
+PORTS = ["a", "b", "y", "vdd", "vss"]
+
+
+def small():
+    return [
+        circuit.Device("n1", "nmos", 1.0, 0.5, 2, "y", "a", "vss", "vss", "bias"),
+        circuit.Device("n2", "nmos", 1.0, 0.5, 2, "m", "b", "vss", "vss", "bias"),
+        circuit.Device("p1", "pmos", 1.0, 0.5, 1, "y", "m", "vdd", "vdd", "tail"),
+        circuit.Device("p2", "pmos", 1.0, 0.5, 1, "m", "m", "vdd", "vdd", "tail"),
+        circuit.Device("in_a", "pmos", 2.0, 1.0, 2, "y", "a", "t", "vdd", "input"),
+        circuit.Device("in_b", "pmos", 2.0, 1.0, 2, "m", "b", "t", "vdd", "input"),
+        circuit.Device("tail", "pmos", 2.0, 1.0, 2, "t", "y", "vdd", "vdd", "tail"),
+    ]
+
+
+def nets_touch(router, layer):
+    """Pairs of different nets whose shapes on layer meet or overlap."""
+    regions = {net: region.merged() for (found, net), region in router.shapes.items() if found == layer}
+    return [(one, other) for one, other in itertools.combinations(sorted(regions), 2)
+            if not (regions[one].sized(1) & regions[other]).is_empty()]
+
+
+def labels(layout):
+    top = layout.cell(amplifier.TOP)
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text.string] = (info.layer, info.datatype, shape.text.position())
+    return found
+
+
+def on_metal(layout, number, point):
+    top = layout.cell(amplifier.TOP)
+    metal = db.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+    return not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()
+
+
+# ------------------------------------------------------------------------------
+# Router on a synthetic case
+# ------------------------------------------------------------------------------
+def stripes(nets, low, high, start=0, pitch=500):
+    return [route.Pin(net, db.Box(start + index * pitch, low, start + index * pitch + 200, high))
+            for index, net in enumerate(nets) if net]
+
+
+def test_tracks_of_different_nets_never_meet():
+    lower = route.Row(stripes(["a", "b", "c", "a", "vss", "b", "c", "vdd"], -2000, 0), "vss", 2000, flipped=True)
+    upper = route.Row(stripes(["c", "vss", "a", "b", "b", "a", "c", "e"], 0, 1000, start=250), "vss", 2000)
+    third = route.Row(stripes(["e", "b", "a", "c", "vss", "c"], 0, 800, start=100), "vss", 800)
+    router = route.Router([lower, upper, third], {"vss": -2500, "vdd": 6500}, -500, 6000)
+    rail = db.Box(-500, 0, 6000, 400)
+    router.place(lower, 0, rail)
+    router.place(upper, 400, rail)
+    second = db.Box(-500, 400 + 2000 + upper.channel, 6000, 800 + 2000 + upper.channel)
+    router.place(third, second.top, second)
+    router.finish({"vss": db.Box(-3000, -3000, -2000, 9000), "vdd": db.Box(6000 + 500, -3000, 7000, 9000)})
+
+    for layer in METALS:
+        assert nets_touch(router, layer) == []
+    assert third.channel > 0
+    assert set(router.trunks) == {"a", "b", "c", "e"}
+    assert {net for layer, net in router.shapes if layer == route.METAL4} == {"a", "b", "c", "e", "vss", "vdd"}
+
+
+def test_router_runs_out_of_columns():
+    rows = [route.Row(stripes(["a", "b", "c"], 0, 2000), "vss", 2000) for _ in range(2)]
+    with pytest.raises(route.RouteError, match="no free Metal4 column"):
+        route.Router(rows, {"vss": -2000}, 0, 1200)
+
+
+@pytest.mark.parametrize("gap, fails", [(209, True), (210, False)])
+def test_pins_closer_than_metal2_space(gap, fails):
+    pins = [route.Pin("a", db.Box(0, 0, 200, 1000)), route.Pin("b", db.Box(200 + gap, 0, 400 + gap, 1000))]
+    row = route.Row(pins, "vss", 1000)
+    if fails:
+        with pytest.raises(route.RouteError, match="closer than 210 nm"):
+            route.Router([row], {"vss": -2000}, 0, 2000)
+    else:
+        route.Router([row], {"vss": -2000}, 0, 2000)
+
+
+@pytest.mark.parametrize("width, fails", [(195, True), (200, False)])
+def test_narrow_pin(width, fails):
+    row = route.Row([route.Pin("a", db.Box(0, 0, width, 1000))], "vss", 1000)
+    if fails:
+        with pytest.raises(route.RouteError, match="narrower"):
+            route.Router([row], {"vss": -2000}, 0, 2000)
+    else:
+        route.Router([row], {"vss": -2000}, 0, 2000)
+
+
+def test_pin_outside_its_row_fails():
+    row = route.Row([route.Pin("a", db.Box(0, 0, 200, 1000))], "vss", 1000, flipped=True)
+    with pytest.raises(route.RouteError, match="leaves its row"):
+        route.Router([row], {"vss": -2000}, 0, 2000)
+
+
+def test_rail_on_the_wrong_side_fails():
+    row = route.Row([route.Pin("a", db.Box(0, 0, 200, 1000))], "vss", 1000)
+    router = route.Router([row], {"vss": -2000}, 0, 2000)
+    with pytest.raises(route.RouteError, match="beside its row"):
+        router.place(row, 0, db.Box(0, 100, 2000, 500))
+
+
+# ------------------------------------------------------------------------------
+# Device list
+# ------------------------------------------------------------------------------
+def test_duplicated_instance_fails():
+    with pytest.raises(amplifier.LayoutError, match="more than once: n1"):
+        amplifier.draw(small() + [small()[0]], PORTS)
+
+
+def test_unknown_net_fails():
+    devices = small()
+    devices[1] = replace(devices[1], d="mm")
+    with pytest.raises(amplifier.LayoutError, match="unknown net mm: it reaches only n2.d"):
+        amplifier.draw(devices, PORTS)
+
+
+def test_single_use_port_is_known():
+    devices = small()
+    devices[1] = replace(devices[1], d="mm")
+    amplifier.check(devices, PORTS + ["mm"])
+
+
+def test_wrong_bulk_fails():
+    devices = small()
+    devices[2] = replace(devices[2], b="y")
+    with pytest.raises(amplifier.LayoutError, match="bulk must be vdd"):
+        amplifier.draw(devices, PORTS)
+
+
+def test_unplaced_group_fails():
+    devices = small()
+    devices[0] = replace(devices[0], group="input")
+    with pytest.raises(amplifier.LayoutError, match="no section places nmos devices of the group 'input'"):
+        amplifier.draw(devices, PORTS)
+
+
+@pytest.mark.parametrize("change, message", [({"g": "a b"}, "unusable net name 'a b'"), ({"g": ""}, "unusable net name ''"),
+                                             ({"kind": "cmos"}, "neither nmos nor pmos"), ({"fingers": 0}, "with 0 fingers")])
+def test_garbled_device_fails(change, message):
+    devices = small()
+    devices[0] = replace(devices[0], **change)
+    with pytest.raises(amplifier.LayoutError, match=message):
+        amplifier.check(devices, PORTS)
+
+
+def test_port_without_device_fails():
+    with pytest.raises(amplifier.LayoutError, match="reach no device: z"):
+        amplifier.draw(small(), PORTS + ["z"])
+
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+def test_centroid_is_symmetric():
+    classes = [[f"a{n}" for n in range(4)], [f"b{n}" for n in range(2)], ["c0"]]
+    grid = amplifier.centroid(classes, 2, 4)
+    assert sorted(slot for row in grid for slot in row if slot) == sorted(sum(classes, []))
+    for units in classes[:2]:
+        places = [(r, c) for r, row in enumerate(grid) for c, slot in enumerate(row) if slot in units]
+        assert sum(c for _, c in places) / len(places) == 1.5
+        assert sum(r for r, _ in places) / len(places) == 0.5
+
+
+def test_input_pair_is_cross_quad():
+    grid = amplifier.centroid([["a0", "a1"], ["b0", "b1"]], 2, 2)
+    assert grid[0][0][0] == grid[1][1][0] != grid[0][1][0] == grid[1][0][0]
+
+
+def test_centroid_with_too_few_slots_fails():
+    with pytest.raises(amplifier.LayoutError, match="too few slots"):
+        amplifier.centroid([["a0", "a1", "a2"]], 1, 2)
+
+
+def test_small_block_has_labels_and_no_shorts():
+    layout, router = amplifier.draw(small(), PORTS)
+    for layer in METALS:
+        assert nets_touch(router, layer) == []
+    found = labels(layout)
+    assert sorted(found) == sorted(PORTS)
+    for port, (number, datatype, point) in found.items():
+        assert datatype == route.LABEL
+        assert on_metal(layout, number, point), port
+
+
+def test_amplifier_labels_every_port_on_metal():
+    devices = circuit.devices()
+    layout, router = amplifier.draw(devices, circuit.PORTS)
+    found = labels(layout)
+    assert sorted(found) == sorted(circuit.PORTS)
+    for port, (number, datatype, point) in found.items():
+        assert datatype == route.LABEL and on_metal(layout, number, point), port
+    for layer in METALS:
+        assert nets_touch(router, layer) == []
+
+    top = layout.cell(amplifier.TOP)
+    names = [layout.cell(instance.cell_index).name for instance in top.each_inst()]
+    assert sum(name.startswith(("nmos_", "pmos_")) for name in names) >= len(devices)
+    assert sum("_ring_" in name for name in names) == 2
