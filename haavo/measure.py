@@ -1,0 +1,398 @@
+# ==============================================================================
+# measure.py
+# Open-loop figures of the amplifier from ngspice
+# ==============================================================================
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from haavo import ROOT
+
+TEMPLATE = ROOT / "benches" / "trim.sp"
+KIT = "ihp-sg13g2"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+BITS = 6
+
+# ------------------------------------------------------------------------------
+# Bench conditions
+# ------------------------------------------------------------------------------
+LEVELS      = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+MID         = 3
+MIRROR      = 1.2
+VOCM        = 0.6
+INPUT_CM    = 0.35
+IBIAS       = 1e-6
+LOAD        = 1e-12
+SERVO_GAIN  = 3e6
+SERVO_LIMIT = 0.25
+CM_LIMIT    = 0.020
+TRIM_TEMP   = 27.0
+TRIM_VDD    = 1.2
+
+# Solvers, tried in turn. Source stepping alone finds the operating point three
+# times faster than gmin stepping in this bench. KLU is not used: on an
+# extracted netlist its source stepping failed and ngspice then fell back to a
+# transient operating point that ran for minutes.
+PLAIN = ".option reltol=1e-5 gminsteps=0 noopiter"
+SOLVERS = (PLAIN, ".option reltol=1e-5")
+
+PORTS = {"inp", "inn", "outp", "outn", "vocm", "ibias", "vdd", "vss", *(f"trim[{bit}]" for bit in range(BITS))}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FAILURES = re.compile(
+    r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open|"
+    r"is not a valid|can't evaluate|undefined parameter|transient op")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Models:
+    lines: tuple
+    temp: float
+    vdd: float
+
+    def nominal(self):
+        """The same models with their mismatch sections replaced by the plain ones."""
+        lines = tuple(re.sub(r"(?i)^(\s*\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", line) for line in self.lines)
+        return Models(lines, self.temp, self.vdd)
+
+
+@dataclass(frozen=True)
+class Level:
+    outp: float
+    rout: float
+    out_p: float = math.nan
+    out_n: float = math.nan
+    input_diff: float = math.nan
+    supply: float = math.nan
+    gain: complex = complex(math.nan, math.nan)
+
+    @property
+    def cm(self):
+        return (self.out_p + self.out_n) / 2
+
+    @property
+    def held(self):
+        # The servo's input saturates at pi/2 times twice its limit
+        return abs(self.input_diff) <= SERVO_LIMIT
+
+    @property
+    def latched(self):
+        return self.rout <= 0
+
+    @property
+    def gain_db(self):
+        if not abs(self.gain) > 0:
+            raise BenchError(f"gain at output {self.outp:g} V is {self.gain}")
+        return 20 * math.log10(abs(self.gain))
+
+
+def read(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{what} {path}: {error.strerror}") from None
+
+
+# ------------------------------------------------------------------------------
+# Model lines
+# ------------------------------------------------------------------------------
+def read_header(path):
+    path = Path(path)
+    text = read(path, "header")
+    kept, temps, supplies = [], [], []
+    for line in text.splitlines():
+        card = line.strip()
+        if re.match(r"(?i)\.temp\s", card):
+            temps.append(_number(card.split(None, 1)[1], f"{path}: .temp"))
+        elif match := re.fullmatch(r"(?i)\.param\s+vdd\s*=\s*(\S+)", card):
+            supplies.append(_number(match[1], f"{path}: vdd"))
+        else:
+            kept.append(line)
+    if len(temps) != 1 or len(supplies) != 1:
+        raise BenchError(f"header {path} needs one .temp and one .param vdd, and has {len(temps)} and {len(supplies)}")
+    if not any(re.match(r"(?i)\s*\.(lib|include)\s", line) for line in kept):
+        raise BenchError(f"header {path} loads no models")
+    return Models(tuple(kept), temps[0], supplies[0])
+
+
+def kit_models(process, seed=None):
+    if process not in PROCESSES:
+        raise BenchError(f"unknown process {process!r}; {KIT} has {', '.join(PROCESSES)}")
+    if seed is not None and seed < 1:
+        raise BenchError(f"seed {seed}: a mismatch sample needs a seed of 1 or more")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    library = Path(root) / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    section = f"mos_{process}" + ("_mismatch" if seed is not None else "")
+    sections = re.findall(r"(?im)^\.lib\s+(\S+)", read(library, "kit models"))
+    if section not in [name.lower() for name in sections]:
+        raise BenchError(f"{library} has no section {section}")
+    return (f".lib {library} {section}", f".option seed={seed or 1}")
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def bits(code):
+    if not 0 <= code < 2 ** BITS:
+        raise BenchError(f"trim code {code} is outside 0 to {2 ** BITS - 1}")
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+def instance(netlist, cell="amplifier"):
+    text = read(netlist, "netlist")
+    text = re.sub(r"\n\s*\+", " ", text)
+    match = re.search(rf"(?im)^\s*\.subckt\s+{re.escape(cell)}\s+(.*)$", text)
+    if not match:
+        raise BenchError(f"netlist {netlist} defines no subcircuit {cell}")
+    ports = []
+    for word in match[1].split():
+        if word.lower().startswith("params:") or "=" in word:
+            break
+        ports.append(re.sub(r"\\", "", word).lower())
+    if sorted(ports) != sorted(PORTS):
+        raise BenchError(f"subcircuit {cell} has ports {' '.join(ports)}, and the bench drives {' '.join(sorted(PORTS))}")
+    nodes = [f"trim{port[5]}" if port.startswith("trim[") else "0" if port == "vss" else port for port in ports]
+    return f"Xdut {' '.join(nodes)} {cell}"
+
+
+def order():
+    """Level numbers from the mid level outwards, where a stage tends to latch first."""
+    return sorted(range(1, len(LEVELS) + 1), key=lambda level: (abs(level - 1 - MID), level))
+
+
+def deck(models, netlist, code, temp, vdd, full, response="response.txt", cell="amplifier", solver=PLAIN):
+    targets = {level: 2 * outp - MIRROR for level, outp in enumerate(LEVELS, 1)}
+    conditions = [
+        solver,
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+        ".param " + " ".join(f"bit{bit}={value}" for bit, value in enumerate(bits(code))),
+        f".param bench_vocm={VOCM:g} bench_input_cm={INPUT_CM:g} bench_ibias={IBIAS:g}",
+        f".param bench_load={LOAD:g} bench_servo_gain={SERVO_GAIN:g} bench_servo_limit={SERVO_LIMIT:g}",
+        ".param " + " ".join(f"target_{level}={value:.6g}" for level, value in targets.items()),
+        f".param full={int(full)} mid_level={MID + 1}",
+        *(f".csparam {name}={{{name}}}" for name in ("full", "mid_level", *(f"target_{level}" for level in targets))),
+    ]
+    fields = {
+        "models": "\n".join(models.lines),
+        "conditions": "\n".join(conditions),
+        "instance": f".include {Path(netlist).resolve()}\n{instance(netlist, cell)}",
+        "order": " ".join(map(str, order())),
+        "response": response,
+    }
+    lines = TEMPLATE.read_text().split("\n")
+    banner_end = [index for index, line in enumerate(lines) if line.startswith("* ====")][1]
+    lines.insert(banner_end + 1, "* Generated by haavo/measure.py from benches/trim.sp")
+    text = "\n".join(lines)
+    for name, value in fields.items():
+        text = text.replace(f"@{name}@", value)
+    if left := re.findall(r"@\w+@", text):
+        raise BenchError(f"{TEMPLATE} has fields that nothing fills: {', '.join(left)}")
+    return text
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+def kit_init(folder):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    source = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    text = read(source, "kit start-up file")
+    (Path(folder) / ".spiceinit").write_text(f"* Generated by haavo/measure.py from {source}\n{text}\nset num_threads=1\n")
+    return Path(folder)
+
+
+def simulate(text, folder, name, temp, init=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path, log_path, stderr_path = (folder / f"{name}{suffix}" for suffix in (".sp", ".log", ".err"))
+    deck_path.write_text(text)
+    environment = dict(os.environ, PDK=KIT, SPICE_USERINIT_DIR=str(init or kit_init(folder)), OMP_NUM_THREADS="1")
+    with open(log_path, "w") as out, open(stderr_path, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=out, stderr=err, env=environment)
+    log = log_path.read_text(errors="replace")
+    check_log(log + stderr_path.read_text(errors="replace"), temp, f"{log_path}")
+    if done.returncode:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {log_path}")
+    return log
+
+
+def check_log(text, temp, where="ngspice log"):
+    if found := FAILURES.search(text):
+        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
+        raise BenchError(f"ngspice failed ({line[:160]}); see {where}")
+    if "bench done" not in text.splitlines():
+        raise BenchError(f"ngspice stopped before the end of the bench; see {where}")
+    used = {float(value) for value in re.findall(rf"Doing analysis at TEMP = ({NUMBER})", text)}
+    if not used or any(abs(value - temp) > 0.01 for value in used):
+        raise BenchError(f"ngspice ran at {sorted(used) or 'no temperature'} C, not {temp:g} C; see {where}")
+
+
+# ------------------------------------------------------------------------------
+# Parsers
+# ------------------------------------------------------------------------------
+def _number(word, what):
+    try:
+        value = float(word)
+    except ValueError:
+        raise BenchError(f"{what} is not a number: {word!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{what} is not finite: {word!r}")
+    return value
+
+
+def parse_levels(text, full=True):
+    """Levels in order of output. A search may stop after its first latching level."""
+    names = ("out_p", "out_n", "in_diff", "supply", "rout", "gain_re", "gain_im") if full else ("rout",)
+    found, current = {}, None
+    for line in text.splitlines():
+        if match := re.fullmatch(r"level (\d+)", line.strip()):
+            current = int(match[1])
+            if current in found or not 1 <= current <= len(LEVELS):
+                raise BenchError(f"ngspice log has level {current} twice or out of range")
+            found[current] = {}
+        elif (match := re.fullmatch(r"(\w+) = (\S+)", line.strip())) and match[1] in names and current:
+            if match[1] in found[current]:
+                raise BenchError(f"ngspice log has {match[1]} twice at level {current}")
+            found[current][match[1]] = _number(match[2], f"{match[1]} at level {current}")
+    if not found:
+        raise BenchError("ngspice log has no output level")
+    for level, values in found.items():
+        if missing := [name for name in names if name not in values]:
+            raise BenchError(f"ngspice log lacks {', '.join(missing)} at output {LEVELS[level - 1]:g} V")
+    stopped = found[current]["rout"] <= 0 and not full
+    if len(found) != len(LEVELS) and not stopped:
+        raise BenchError(f"ngspice log has {len(found)} output levels, not {len(LEVELS)}")
+
+    levels = []
+    for level, values in sorted(found.items()):
+        outp = LEVELS[level - 1]
+        if not full:
+            levels.append(Level(outp, values["rout"]))
+            continue
+        if abs(values["out_p"] - values["out_n"] - (2 * outp - MIRROR)) > 1e-6:
+            raise BenchError(f"the bench did not pin the output level {outp:g} V")
+        levels.append(Level(outp, values["rout"], values["out_p"], values["out_n"], values["in_diff"], values["supply"],
+                            complex(values["gain_re"], values["gain_im"])))
+    return levels
+
+
+def parse_response(path):
+    path = Path(path)
+    text = read(path, "response")
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise BenchError(f"{path} line {number} has {len(words)} columns, not 3")
+        rows.append([_number(word, f"{path} line {number}") for word in words])
+    if len(rows) < 2:
+        raise BenchError(f"{path} holds {len(rows)} frequencies")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0) or data[0, 0] <= 0:
+        raise BenchError(f"{path}: frequencies are not positive and rising")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def unity_gain(frequency, response):
+    """Unity-gain frequency and phase margin, or None where the gain never crosses 1."""
+    magnitude = 20 * np.log10(np.abs(response))
+    if magnitude[0] <= 0 or magnitude[-1] >= 0:
+        return None
+    after = int(np.argmax(magnitude < 0))
+    share = magnitude[after - 1] / (magnitude[after - 1] - magnitude[after])
+    span = np.log10(frequency[after - 1 : after + 1])
+    crossing = 10 ** (span[0] + share * (span[1] - span[0]))
+
+    # Phase lag counts from the low-frequency phase, 0 or 180 deg
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    start = 180 * round(phase[0] / 180)
+    at = phase[after - 1] + share * (phase[after] - phase[after - 1])
+    return crossing, 180 + at - start
+
+
+def least_rout(levels):
+    return min(level.rout for level in levels)
+
+
+def least_gain(levels):
+    return min(level.gain_db for level in levels)
+
+
+def figures(levels, response, failed=False):
+    """Printed figures. Gain figures turn negative where the run cannot be trusted."""
+    latched = sum(level.latched for level in levels)
+    unheld = sum(not level.held for level in levels)
+    missed = sum(not abs(level.cm - VOCM) <= CM_LIMIT for level in levels)
+    spoiled = failed or latched or unheld or missed
+
+    def signed(gain):
+        return -abs(gain) if spoiled else gain
+
+    supplies = [level.supply * 1e6 for level in levels]
+    if not all(supply > 0 for supply in supplies):
+        raise BenchError(f"supply current {min(supplies):g} uA flows out of the vdd pin")
+    supply = max(supplies)
+    crossing = unity_gain(*response) or (math.nan, math.nan)
+
+    # A latched mid level has a pole in the right half-plane, so its crossing
+    # means nothing and is failed like the gains.
+    if levels[MID].latched:
+        crossing = tuple(-abs(value) for value in crossing)
+    values = {
+        "gain_mid_db": signed(levels[MID].gain_db),
+        "gain_swing_db": signed(least_gain(levels)),
+        "rout_min_mohm": least_rout(levels) / 1e6,
+        "ugf_mhz": crossing[0] / 1e6,
+        "phase_margin_deg": crossing[1],
+        "supply_ua": supply,
+    }
+    for index, level in enumerate(levels, 1):
+        values[f"gain_db_L{index}"] = signed(level.gain_db)
+    for index, level in enumerate(levels, 1):
+        values[f"rout_mohm_L{index}"] = level.rout / 1e6
+    for index, level in enumerate(levels, 1):
+        values[f"cm_mv_L{index}"] = level.cm * 1e3
+    # A missing common mode must not hide behind the others in max()
+    errors = [abs(level.cm - VOCM) * 1e3 for level in levels]
+    values["cm_error_mv"] = max(errors) if all(map(math.isfinite, errors)) else math.nan
+    values["cm_missed_levels"] = missed
+    values["latched_levels"] = latched
+    values["unheld_levels"] = unheld
+    return values
+
+
+# ------------------------------------------------------------------------------
+# One code
+# ------------------------------------------------------------------------------
+def run_code(models, netlist, code, temp, vdd, folder, full=True, init=None, cell="amplifier"):
+    """Levels at one code, and with full also the mid-level open-loop response."""
+    name = f"{'measure' if full else 'trim'}_code{code:02d}_{temp:g}C_{vdd:g}V"
+    response = f"{name}.response"
+    for attempt, solver in enumerate(SOLVERS):
+        text = deck(models, netlist, code, temp, vdd, full, response, cell, solver)
+        try:
+            log = simulate(text, folder, f"{name}_try{attempt + 1}" if attempt else name, temp, init)
+            break
+        except BenchError:
+            if attempt == len(SOLVERS) - 1:
+                raise
+    levels = parse_levels(log, full)
+    return levels, parse_response(Path(folder) / response) if full else None

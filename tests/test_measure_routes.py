@@ -1,0 +1,180 @@
+# ==============================================================================
+# test_measure_routes.py
+# Bench figures against plain ngspice decks
+# ==============================================================================
+import math
+import re
+
+import pytest
+
+from haavo import measure, trim
+from haavo.views import spice
+
+# Behavioural stand-in with known figures. The outputs see 10 Mohm each to a
+# common-mode reference, the trim code sets a negative conductance of
+# code x 1 nS x (1 + 0.5 vod^2) between them, and gm is 20 uS with a second
+# pole at 20 MHz. The stage latches first at the outer levels, from code 33,
+# while gain and resistance are least at the mid level.
+FIXTURE = """* behavioural stand-in of the amplifier
+.subckt fixture inp inn outp outn vocm ibias trim[0] trim[1] trim[2] trim[3] trim[4] trim[5] vdd vss
+Rsupply  vdd    vss   30k
+Rbias    ibias  vss   100k
+Gtrim0   vss    code  trim[0]  vss  {1/1.2}
+Gtrim1   vss    code  trim[1]  vss  {2/1.2}
+Gtrim2   vss    code  trim[2]  vss  {4/1.2}
+Gtrim3   vss    code  trim[3]  vss  {8/1.2}
+Gtrim4   vss    code  trim[4]  vss  {16/1.2}
+Gtrim5   vss    code  trim[5]  vss  {32/1.2}
+Rcode    code   vss   1
+Ginput   vss    x     inp  inn  1m
+Rx       x      vss   1k
+Cx       x      vss   7.9577e-12
+Goutp    vss    outp  x    vss  20u
+Goutn    outn   vss   x    vss  20u
+Routp    outp   ref   10meg
+Routn    outn   ref   10meg
+Bref     ref    vss   v = v(vocm, vss) + 0.01 * v(outp, outn) * v(outp, outn)
+Bneg     outn   outp  i = 1n * v(code, vss) * v(outp, outn) * (1 + 0.5 * v(outp, outn) * v(outp, outn))
+.ends fixture
+"""
+
+
+# ------------------------------------------------------------------------------
+# Bench runs
+# ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def fixture_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fixture")
+    netlist = folder / "fixture.spice"
+    netlist.write_text(FIXTURE)
+    models = measure.Models(measure.kit_models("tt"), 27.0, 1.2)
+    return netlist, "fixture", trim.trim_and_measure(netlist, models, folder / "bench", cell="fixture")
+
+
+@pytest.fixture(scope="module")
+def amplifier_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("amplifier")
+    netlist = folder / "amplifier.spice"
+    netlist.write_text(spice.netlist())
+    models = measure.Models(measure.kit_models("tt"), 27.0, 1.2)
+    return netlist, "amplifier", trim.trim_and_measure(netlist, models, folder / "bench")
+
+
+@pytest.fixture(params=["fixture_run", "amplifier_run"])
+def run(request):
+    return request.getfixturevalue(request.param)
+
+
+# ------------------------------------------------------------------------------
+# Plain decks
+# ------------------------------------------------------------------------------
+def plain(folder, netlist, cell, code, vid, elements, control):
+    """A deck of its own around the cell, with the inputs held at vid and no servo."""
+    bits = measure.bits(code)
+    trims = " ".join(f"trim{bit}" for bit in range(measure.BITS))
+    text = "\n".join([
+        "* second route",
+        *measure.kit_models("tt"),
+        ".option reltol=1e-6",
+        ".temp 27",
+        f".include {netlist}",
+        "Vsupply  vdd   0     1.2",
+        "Vmeter   vdd   pin   0",
+        "Vocm     vocm  0     0.6",
+        "Iref     0     ibias 1u",
+        *(f"Vtrim{bit}   trim{bit} 0  {1.2 * value}" for bit, value in enumerate(bits)),
+        "Vcm      cm    0     0.35",
+        f"Vp       inp   cm    dc {vid / 2:.12e}  ac 0",
+        f"Vn       cm    inn   dc {vid / 2:.12e}  ac 0",
+        "Cp       outp  0     1p",
+        "Cn       outn  0     1p",
+        f"Xdut     inp inn outp outn vocm ibias {trims} pin 0 {cell}",
+        *elements,
+        ".control",
+        "set numdgt=12",
+        *control,
+        'echo "bench done"',
+        ".endc",
+        ".end",
+    ])
+    folder.mkdir(parents=True, exist_ok=True)
+    log = measure.simulate(text, folder, "route", 27.0)
+    return {name: float(value) for name, value in re.findall(rf"(?m)^(\w+) = ({measure.NUMBER})$", log)}
+
+
+def mid(report):
+    return report.levels[measure.MID]
+
+
+def test_dc_transfer_gives_the_gain(run, tmp_path):
+    netlist, cell, report = run
+    vid, step = mid(report).input_diff, 2e-6
+    control = [f"alter vp dc = {(vid + step) / 2:.12e}", f"alter vn dc = {(vid + step) / 2:.12e}", "op",
+               "let high = v(outp) - v(outn)", "print high",
+               f"alter vp dc = {(vid - step) / 2:.12e}", f"alter vn dc = {(vid - step) / 2:.12e}", "op",
+               "let low = v(outp) - v(outn)", "print low"]
+    values = plain(tmp_path, netlist, cell, report.code, vid, [], control)
+    gain = (values["high"] - values["low"]) / (2 * step)
+    assert report.figures["gain_mid_db"] == pytest.approx(20 * math.log10(gain), abs=0.1)
+
+
+def test_injected_dc_current_gives_the_resistance(run, tmp_path):
+    netlist, cell, report = run
+    step = 2e-10
+    control = [f"alter itest dc = {step}", "op", "let high = v(outp) - v(outn)", "print high",
+               f"alter itest dc = {-step}", "op", "let low = v(outp) - v(outn)", "print low"]
+    values = plain(tmp_path, netlist, cell, report.code, mid(report).input_diff, ["Itest outn outp dc 0"], control)
+    assert mid(report).rout == pytest.approx((values["high"] - values["low"]) / (2 * step), rel=0.02)
+
+
+def test_separate_sweep_gives_unity_gain_and_phase_margin(run, tmp_path):
+    netlist, cell, report = run
+    control = ["alter vp acmag = 0.5", "alter vn acmag = 0.5", "ac dec 100 1 10g",
+               "let gain_db = db(v(outp) - v(outn))", "let gain_phase = cph(v(outp) - v(outn))",
+               "meas ac crossing when gain_db = 0", "meas ac lag find gain_phase when gain_db = 0",
+               "let margin = 180 + lag * 180 / pi", "print crossing margin"]
+    values = plain(tmp_path, netlist, cell, report.code, mid(report).input_diff, [], control)
+    assert report.figures["ugf_mhz"] == pytest.approx(values["crossing"] / 1e6, rel=0.02)
+    assert report.figures["phase_margin_deg"] == pytest.approx(values["margin"], abs=1.0)
+
+
+def test_ammeter_gives_the_supply_current(run, tmp_path):
+    netlist, cell, report = run
+    values = plain(tmp_path, netlist, cell, report.code, mid(report).input_diff, [],
+                   ["op", "let pin_current = i(vmeter)", "print pin_current"])
+    assert mid(report).supply == pytest.approx(values["pin_current"], rel=0.005)
+    assert report.figures["supply_ua"] == pytest.approx(max(level.supply for level in report.levels) * 1e6)
+
+
+# ------------------------------------------------------------------------------
+# Known figures of the stand-in
+# ------------------------------------------------------------------------------
+def test_stand_in_trims_where_expected(fixture_run):
+    _, _, report = fixture_run
+    figures = report.figures
+    assert (figures["latch_code"], figures["best_code"], figures["trimmed_code"]) == (33, 32, 30)
+
+
+def test_stand_in_figures(fixture_run):
+    _, _, report = fixture_run
+    figures = report.figures
+    assert figures["rout_min_mohm"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["gain_mid_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["gain_swing_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["supply_ua"] == pytest.approx(40.0, rel=1e-4)
+    assert figures["cm_mv_L1"] == pytest.approx(603.6, abs=0.01)
+    assert figures["cm_error_mv"] == pytest.approx(3.6, abs=0.01)
+
+    # One pole at 1 / (2 pi 50 Mohm 0.5 pF) and one at 20 MHz
+    crossing = 20e6 * math.sqrt((math.sqrt(1 + 4 * (20e-6 / (2 * math.pi * 0.5e-12) / 20e6) ** 2) - 1) / 2)
+    assert figures["ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
+    margin = 180 - math.degrees(math.atan(crossing / 6366.2) + math.atan(crossing / 20e6))
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["latched_levels"] == 0 and figures["unheld_levels"] == 0
+
+
+def test_stand_in_outer_level_resistance(fixture_run):
+    _, _, report = fixture_run
+    outer = 1 / (5e-8 - 30e-9 * (1 + 1.5 * 0.36))
+    assert report.levels[0].rout == pytest.approx(outer, rel=1e-3)
+    assert report.levels[6].rout == pytest.approx(outer, rel=1e-3)

@@ -1,0 +1,119 @@
+# ==============================================================================
+# test_trim.py
+# Latch search, trim codes and mismatch sampling
+# ==============================================================================
+import pytest
+
+from haavo import measure, trim
+from haavo.views import spice
+
+
+# ------------------------------------------------------------------------------
+# Search on a synthetic monotone stage
+# ------------------------------------------------------------------------------
+def stage(edge):
+    tried = []
+
+    def latches(code):
+        tried.append(code)
+        return code >= edge
+
+    return latches, tried
+
+
+@pytest.mark.parametrize("edge", [3, 17, 32, 33, 62, 63])
+def test_search_finds_the_edge(edge):
+    latches, tried = stage(edge)
+    search = trim.find_latch(latches)
+    assert search.failure == ""
+    assert (search.latch, search.best, search.predicted, search.trimmed) == (edge, edge - 1, edge - 1, edge - 3)
+    assert search.measured == edge - 3
+    assert len(tried) == len(set(tried)) <= 9
+
+
+def test_edge_is_confirmed_by_the_next_code():
+    latches, tried = stage(40)
+    trim.find_latch(latches)
+    assert {39, 40, 41} <= set(tried)
+
+
+def test_code_zero_latching_fails():
+    latches, tried = stage(0)
+    search = trim.find_latch(latches)
+    assert search.failure == "code 0 already latches"
+    assert search.latch is None and search.trimmed is None
+    assert search.measured == 0
+    assert tried == [0]
+
+
+def test_no_latching_code_fails():
+    latches, _ = stage(64)
+    search = trim.find_latch(latches)
+    assert search.failure == "code 63 does not latch"
+    assert search.latch is None
+    assert search.measured == 63
+
+
+@pytest.mark.parametrize("edge", [1, 2])
+def test_edge_too_low_for_the_guard_fails(edge):
+    search = trim.find_latch(stage(edge)[0])
+    assert search.latch == edge
+    assert "guard" in search.failure
+    assert search.trimmed is None and search.measured == 0
+
+
+def test_edge_not_confirmed_fails():
+    search = trim.find_latch(lambda code: code == 33 or code >= 35)
+    assert search.latch == 33
+    assert search.failure == "code 34 does not latch, although code 33 does"
+
+
+@pytest.mark.parametrize("edge, start", [(32, 32), (32, 31), (32, 33), (32, 29), (32, 35), (32, 20), (32, 50),
+                                         (3, 10), (62, 55), (5, 0), (60, 63)])
+def test_search_from_a_start_finds_the_edge(edge, start):
+    latches, tried = stage(edge)
+    search = trim.find_latch(latches, start=start)
+    assert search.failure == "" and search.latch == edge
+    assert {edge - 1, edge} <= set(tried)
+    assert len(tried) == len(set(tried))
+
+
+@pytest.mark.parametrize("start", [31, 32])
+def test_good_start_needs_few_codes(start):
+    latches, tried = stage(32)
+    trim.find_latch(latches, start=start)
+    assert len(tried) <= 3
+
+
+@pytest.mark.parametrize("start", [0, 30, 63])
+def test_search_from_a_start_reports_the_ends(start):
+    assert trim.find_latch(stage(0)[0], start=start).failure == "code 0 already latches"
+    assert trim.find_latch(stage(64)[0], start=start).failure == "code 63 does not latch"
+
+
+def test_guard_of_two():
+    assert trim.GUARD == 2
+
+
+# ------------------------------------------------------------------------------
+# Mismatch sample in separate processes
+# ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def amplifier(tmp_path_factory):
+    path = tmp_path_factory.mktemp("netlist") / "amplifier.spice"
+    path.write_text(spice.netlist())
+    return path
+
+
+def offset(netlist, folder, seed, code):
+    models = measure.Models(measure.kit_models("tt", seed), 27.0, 1.2)
+    levels, _ = measure.run_code(models, netlist, code, 27.0, 1.2, folder, full=True)
+    return levels[measure.MID].input_diff
+
+
+def test_same_seed_gives_the_same_offset(amplifier, tmp_path):
+    first = offset(amplifier, tmp_path / "first", 11, 20)
+    second = offset(amplifier, tmp_path / "second", 11, 20)
+    other = offset(amplifier, tmp_path / "other", 12, 20)
+    assert first == second
+    assert abs(first - other) > 1e-5
