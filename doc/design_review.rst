@@ -1,0 +1,226 @@
+.. ==============================================================================
+.. design_review.rst
+.. Design review table of the amplifier and front end
+.. ==============================================================================
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed before any design work, and the faults found are kept
+here with the fix that the design carries and the test that covers each. The
+findings are listed in the following table, most serious first. A test that
+belongs to a later step of the work is marked "later" and stands in
+signoff/pending until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Input pair in series with the output branch: at ss_hot with outputs
+       at 0.9/0.3 V the input device has 0.14 V across it and the gain falls
+       to 22 to 27 dB against 54 dB.
+     - serious
+     - The input pair is folded into node X, so the output branch holds only
+       the upper devices of the two self-cascodes (design/amplifier.toml,
+       haavo/circuit.py).
+     - Trim bench, gain_swing_db at ss_hot on the first cut
+       (doc/reports/first_cut.rst). The sizing step's gain at seven levels
+       at every corner is later.
+   * - 2
+     - The latch code drifts 15 to 20 codes from -40 to 125 C while one code
+       is held, so a code trimmed at 27 C latches when hot.
+     - serious
+     - Trim once at 27 C and 1.2 V and hold the code at the corner's own
+       supply and temperature (benches/trim.py). The DAC's tracking bias
+       from a replica of the lower load device is later; the first cut
+       refers the DAC to a plain mirror of ibias.
+     - Latch code at -40, 27 and 125 C at tt on the first cut
+       (doc/reports/first_cut.rst); trim bench at ss_hot and ff_cold. The
+       latch bench and the front end's sweep row are later.
+   * - 3
+     - Resistive dividers on the PTAT branches add a CTAT current of
+       VBE/Rd to the output.
+     - serious
+     - The front end senses nodes set by the design (the emitters) and draws
+       no current from the branches.
+     - Later: PTAT voltage against VT ln 8 times the resistor ratio at 27 C
+       within 1 %, and the sweep at ss_wcs and tt.
+   * - 4
+     - PMOS common-mode sensing loses its transconductance at 0.9/0.3 V at
+       ss_hot, so the output common mode is unregulated where gain over
+       swing is measured.
+     - serious
+     - The trim bench prints the settled common mode at each of the seven
+       levels and fails the run's gain figures where it misses vocm by more
+       than 20 mV. A sensing that stays linear from 0.3 to 0.9 V at 1.14 V
+       is the sizing step's work.
+     - Trim bench figures cm_mv_L1 to cm_mv_L7 and cm_error_mv; the first
+       cut's error is in doc/reports/first_cut.rst.
+   * - 5
+     - One guard code does not cover the accepted prediction error, so a
+       prediction two codes high trims onto the latch code.
+     - serious
+     - Guard of at least 2 codes. The trim bench sets the trimmed code two
+       codes below the best code. The choice of the guard from the 60-sample
+       study is later.
+     - Trim bench at three corners and 20 samples. The latch bench and the
+       60-sample study are later.
+   * - 6
+     - The cross-coupled pair presents minus gm of one device on each side,
+       not minus gm/2.
+     - moderate
+     - The model uses minus gm of one device from each X node.
+     - Later: the model against a deck of the pair alone in antiphase, within
+       2 %.
+   * - 7
+     - A recovery bench open-loop or at unity gain cannot show a latch.
+     - moderate
+     - Loop of gain 10, both outputs held at the rails for 10 us, then
+       released.
+     - Later: recovery bench at tt against the closed-loop time constant.
+   * - 8
+     - Table width scaling: one wide finger and many narrow fingers differ by
+       10 % or more in current.
+     - moderate
+     - Tables at the primitive's finger width, scaled only by whole fingers.
+       Ratios in the first cut are set by fingers of equal width.
+     - Later: table test within 0.5 % on triode gds and gm.
+   * - 9
+     - Shrinking the lower device latches the mid level, yet the unsigned
+       gain over swing rises, so the fault is caught by the wrong row.
+     - moderate
+     - Every gain figure is signed: a level with zero or negative output
+       resistance makes every gain figure of the run negative.
+     - tests/test_trim.py (signing); the fault entry is added once
+       gain_swing passes.
+   * - 10
+     - The CI time budget was too small for a bisecting bench on extracted
+       netlists.
+     - moderate
+     - Three short benches, and one trim-bench run timed on the extracted
+       netlist.
+     - The timed run in doc/reports/first_cut.rst, and CI's own log.
+   * - 11
+     - With the upper device ten times the W/L of the lower, VX rises to
+       0.15 to 0.26 V and the lower device saturates.
+     - moderate
+     - The lower device is the larger one in W/L, as in the paper on negative
+       resistance with self-cascode transistors (Section 4).
+     - Later: VX and the triode margin in the sizing report at ss_hot and
+       ff_cold.
+   * - 12
+     - Offset, 3 sigma, of 6.6 mV over 20 samples against the 3 mV stretch
+       row, dominated by the lower load device.
+     - minor
+     - None yet; the row is a stretch row.
+     - Later: offset figure of the trim bench with 20 samples.
+   * - 13
+     - Loop-gain and open-loop benches at different input common modes
+       disagree, since the input pair's gds moves 0.7 nS per mV at ss_hot.
+     - minor
+     - Both benches share the input common mode of 0.35 V within 1 mV.
+     - Later: gain_method_gap_db of the trim bench.
+
+2. Cases of the second review
+-----------------------------
+
+Two further cases were found by reading the plan and the specification. They
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 14
+     - A run that ends latched, or a loop that never starts, settles at once
+       to its own final value and passes the recovery and start-up rows.
+     - serious
+     - The recovery bench settles to the output before the overload, checked
+       against the ideal closed-loop value, and the start-up bench to the
+       started loop's PTAT voltage, checked against VT ln 8 times the
+       resistor ratio at each temperature. A run ending elsewhere fails.
+     - Not built yet: recovery and start-up benches, listed in
+       signoff/pending.
+   * - 15
+     - The front end's latch row read with the loop closed sees the feedback
+       conductance and stays positive while the amplifier's own output
+       conductance is negative.
+     - serious
+     - At each temperature the amplifier's inputs are held at their solved
+       DC values and a differential current is injected at its outputs,
+       with the sign kept, as in the amplifier's own bench.
+     - Not built yet: the front end's sweep bench, listed in signoff/pending.
+
+3. Review of the complementary common-mode sensing
+--------------------------------------------------
+
+The PMOS differential-difference sensing of finding 4 was replaced in the first
+cut by complementary common-source sensing: NMOS and PMOS devices with their
+gates at the outputs, compared with reference devices at vocm through two
+mirrors, and a standing source into the load's gate node cmfb. The change was
+reviewed by short simulations on the schematic with a DC servo on the inputs.
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 16
+     - The common-mode loop has 0 to 12 degrees of phase margin against
+       45 degrees, because the diode at cmfb (about 1.2 uA) drives the gates
+       of all four load devices. At ff_cold it oscillates at 11 MHz after a
+       supply ramp.
+     - serious
+     - Open. Raising the cmfb pole (a diode and standing source four times
+       larger) and capacitors from the outputs to cmfb together gave 57 to
+       82 degrees in a trial, but grew the common-mode error at ss_hot to
+       44 mV. Sizing the loop is the sizing step's work.
+     - Later: cm_phase_margin_deg of the trim bench at three corners, and a
+       supply-ramp transient at ff_cold. The row stands in signoff/pending.
+   * - 17
+     - At ff_cold the common-mode error reaches 26 mV at the 0.3/0.9 V level,
+       and 7 of 10 mismatch samples exceed 20 mV, because the NMOS and PMOS
+       sensing currents curve differently with output level.
+     - serious
+     - Open. The trim bench fails the gain figures of such a run. Matching
+       the two sensing curvatures at ss_hot and ff_cold is the sizing step's
+       work.
+     - Trim bench figure cm_error_mv, with the 20 mV rule tested in
+       tests/test_measure.py.
+   * - 18
+     - The bench took the supply current at mid-output only, while the
+       loop's current rises at the ends of the swing (total up to 64 uA at
+       ff_cold).
+     - moderate
+     - supply_ua is the highest supply current over the seven levels.
+     - tests/test_measure.py, unequal values in both orders.
+   * - 19
+     - At ss_hot the NMOS sensing device whose gate is at 0.9 V is 88 mV
+       short of saturation.
+     - minor
+     - None in the first cut; the loop gain only falls from 45 to 38 dB.
+       The sizing report will print the margin of each sensing device.
+     - Later: sizing report at ss_hot and ff_cold.
+
+The loop's sign, its start-up from outputs at either rail, its dependence on
+vocm from 0.45 to 0.75 V and the absence of DC current from the outputs held in
+the same review.

@@ -1,0 +1,52 @@
+# Haavo
+
+Haavo sizes single-stage, low-voltage, high-gain amplifiers on IHP SG13G2 at
+1.2 V. The stage folds a PMOS input pair into node X, the low-voltage drain of
+an NMOS self-cascode load. A PMOS cross-coupled pair at X cancels the
+conductance there, so the output resistance is set by the PMOS self-cascode top
+source. The gain then rests on a small difference of two conductances, so the
+cross-coupled pair's tail current is trimmed by a 6-bit binary DAC, and the tool
+predicts the trim code of every process corner and mismatch sample.
+
+The tool is proved on two blocks: the amplifier, which is laid out, extracted
+and signed off, and the PTAT front end of a temperature sensor beside it.
+
+## Commands
+
+```
+make          # netlist and layout of the amplifier, from design/amplifier.toml
+make test     # pytest, then the sign-off of the amplifier
+```
+
+`make test` ends with `signoff run signoff/amplifier.toml`. Only a last line of
+`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every
+failing item stands in signoff/pending with its reason; that list is printed
+before the run.
+
+## Tools
+
+The project needs the following tools on the PATH, and the kit under
+PDK_ROOT (default /opt/pdk).
+
+| Tool | Use |
+|---|---|
+| Python 3.11 with numpy and klayout | the haavo package, layout generation |
+| ngspice (45) | benches and tables |
+| KLayout | layout views and the kit's DRC and LVS decks |
+| Magic | extraction inside the sign-off |
+| netgen | LVS inside the sign-off |
+| xschem | schematic views |
+| OpenVAF | the Verilog-A model |
+| IHP SG13G2 kit (ihp-sg13g2 under PDK_ROOT) | device models, layers and rules |
+| signoff | the sign-off: DRC, LVS, extraction and the specification's rows |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| design/amplifier.toml | sizes of the amplifier, each with its reason |
+| haavo/ | the tool: design reader, device list, views and layout |
+| benches/ | benches run by the sign-off, with their measurement scripts |
+| signoff/ | sign-off configuration, the locked specification and the pending list |
+| doc/ | design review and reports |
+| tests/ | pytest tests; tests/cases and tests/fixtures hold their inputs |
