@@ -191,7 +191,10 @@ It solved the schematic's latch code first (about 8 s), then three codes and
 the measurement on the extracted netlist. Each operating point of the
 extracted netlist takes about 4.7 s of source stepping, so a code that holds at
 all seven levels costs about 33 s. The whole sign-off run, with 23 runs of the
-bench on eight cores, took 14 minutes of its 15.
+bench on eight cores, took 14 minutes of its 15. On two cores
+(``taskset -c 0,1 .ci/run`` on a clean clone, with an empty HOME) the whole CI
+run took 27 minutes, 26 of them in the spec check, and the run of the bench at
+tt there took 105 s.
 
 7. Open items
 -------------
