@@ -3,7 +3,7 @@
 # Reader of the design file
 # ==============================================================================
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from haavo import ROOT
@@ -41,8 +41,10 @@ def load(path=DESIGN):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"design file {path}: {error}") from None
-    if "device" not in data or "conditions" not in data:
+    if not isinstance(data.get("device"), dict) or not isinstance(data.get("conditions"), dict):
         raise DesignError(f"design file {path}: needs [conditions] and [device.*] tables")
+    if bad := sorted(role for role, entry in data["device"].items() if not isinstance(entry, dict)):
+        raise DesignError(f"design file {path}: device {', '.join(bad)} must be a table")
     data["sizes"] = {role: _size(role, entry, path) for role, entry in data["device"].items()}
     return data
 
@@ -53,12 +55,17 @@ def _size(role, entry, path):
     if unknown:
         raise DesignError(f"{where}: unknown keys {sorted(unknown)}")
     try:
-        size = Size(role, entry["kind"], float(entry["finger_w"]), float(entry["l"]), entry["fingers"],
+        size = Size(role, entry["kind"], entry["finger_w"], entry["l"], entry["fingers"],
                     entry.get("instances", 1), entry["reason"])
     except KeyError as error:
         raise DesignError(f"{where}: missing {error.args[0]}") from None
-    except (TypeError, ValueError):
-        raise DesignError(f"{where}: finger_w and l must be numbers") from None
+    for name in ("finger_w", "l"):
+        value = getattr(size, name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DesignError(f"{where}: {name} must be a number in um, not {value!r}")
+    size = replace(size, finger_w=float(size.finger_w), l=float(size.l))
+    if not isinstance(size.reason, str):
+        raise DesignError(f"{where}: reason must be a string, not {size.reason!r}")
     if size.kind not in KINDS:
         raise DesignError(f"{where}: kind {size.kind!r} is not one of {', '.join(KINDS)}")
     if size.finger_w < MIN_W or size.l < MIN_L:

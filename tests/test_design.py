@@ -53,10 +53,18 @@ def test_missing_key_fails(tmp_path):
     ({"l": "0.129"}, "least size"),
     ({"finger_w": "0.149"}, "least size"),
     ({"reason": '"short"'}, "reason"),
+    ({"reason": "3"}, "reason must be a string"),
+    ({"finger_w": '"1.0"'}, "finger_w must be a number"),
+    ({"l": "true"}, "l must be a number"),
 ])
 def test_bad_size_fails(tmp_path, change, message):
     with pytest.raises(design.DesignError, match=message):
         design.load(write(tmp_path, one_device(**change)))
+
+
+def test_device_that_is_no_table_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="must be a table"):
+        design.load(write(tmp_path, "[conditions]\nvdd = 1.2\n\n[device]\ntest = 3\n"))
 
 
 def test_least_sizes_pass(tmp_path):
