@@ -11,12 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from haavo import ROOT
+from haavo import ROOT, circuit
 
 TEMPLATE = ROOT / "benches" / "trim.sp"
 KIT = "ihp-sg13g2"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-BITS = 6
+BITS = circuit.BITS
 
 # ------------------------------------------------------------------------------
 # Bench conditions
@@ -41,7 +41,7 @@ TRIM_VDD    = 1.2
 PLAIN = ".option reltol=1e-5 gminsteps=0 noopiter"
 SOLVERS = (PLAIN, ".option reltol=1e-5")
 
-PORTS = {"inp", "inn", "outp", "outn", "vocm", "ibias", "vdd", "vss", *(f"trim[{bit}]" for bit in range(BITS))}
+PORTS = set(circuit.PORTS)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FAILURES = re.compile(
     r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open|"
