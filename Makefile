@@ -6,17 +6,25 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
+TABLES  := build/tables/built.stamp
 NETLIST := build/netlist/amplifier.spice
 LAYOUT  := build/layout/amplifier.gds
 SOURCES := $(wildcard haavo/*.py haavo/*/*.py) design/amplifier.toml
 
-.PHONY: all netlist layout test pytest signoff clean
+.PHONY: all tables netlist layout test pytest signoff clean
 
-all: netlist layout
+all: tables netlist layout
+
+tables: $(TABLES)
 
 netlist: $(NETLIST)
 
 layout: $(LAYOUT)
+
+# The corners run side by side, one ngspice process each
+$(TABLES): haavo/tables.py haavo/measure.py design/amplifier.toml
+	$(PYTHON) -m haavo tables
+	touch $@
 
 $(NETLIST): $(SOURCES)
 	$(PYTHON) -m haavo views
