@@ -3,9 +3,13 @@
 # Command line of the haavo tool
 # ==============================================================================
 import argparse
+import math
 import sys
 
 from haavo.design import DesignError
+from haavo.measure import KIT, BenchError
+from haavo.stage import StageError
+from haavo.tables import TableError
 
 
 def _views(args):
@@ -14,22 +18,87 @@ def _views(args):
     print(f"wrote {spice.write()}")
 
 
+def _tables(args):
+    from haavo import tables
+
+    for path in tables.build(args.corners or tables.CORNERS, kit=args.kit):
+        print(f"wrote {path}")
+
+
+def _model(args):
+    from haavo import design, measure, stage, trim
+
+    if args.process is None or args.temp is None or args.vdd is None:
+        raise StageError("model needs --process, --temp and --vdd")
+    sizes = design.load()
+    trimming = stage.Conditions(args.process, measure.TRIM_TEMP, measure.TRIM_VDD)
+    conditions = stage.Conditions(args.process, args.temp, args.vdd)
+    figures = {}
+    if args.code is None:
+        latch = stage.latch_code(sizes, trimming)
+        if latch is None or latch - 1 - trim.GUARD < trim.LOWEST:
+            raise StageError(f"the model's latch code at 27 C is {latch}, which leaves no trimmed code")
+        figures |= {"latch_current_trim_ua": stage.latch_current(sizes, trimming) * 1e6, "latch_code": latch,
+                    "best_code": latch - 1, "trimmed_code": latch - 1 - trim.GUARD}
+        code = latch - 1 - trim.GUARD
+    else:
+        code = figures["code"] = args.code
+    points = stage.levels(sizes, conditions, code)
+    middle = points[measure.MID].stage()
+    crossing, margin = points[measure.MID].crossing()
+    figures |= {
+        "latch_current_ua": stage.latch_current(sizes, conditions) * 1e6,
+        "cross_current_ua": points[measure.MID].cross_current * 1e6,
+        "gain_mid_db": math.copysign(20 * math.log10(abs(points[measure.MID].gain())), points[measure.MID].rout()),
+        "gain_swing_db": min(math.copysign(20 * math.log10(abs(point.gain())), point.rout()) for point in points),
+        "rout_min_mohm": stage.least_rout(points) / 1e6,
+        "ugf_mhz": crossing / 1e6,
+        "phase_margin_deg": margin,
+        "formula_ugf_mhz": middle.unity_gain / 1e6,
+        "formula_phase_margin_deg": middle.phase_margin,
+        "pole_x_mhz": min(middle.p.pole_x, middle.n.pole_x) / 1e6,
+        "d_mid_us": middle.p.d * 1e6,
+        "g_load_mid_us": middle.p.g_load * 1e6,
+        "g_top_mid_us": middle.p.g_top * 1e6,
+        "share_mid": middle.p.share,
+        "ratio_mid": middle.p.ratio,
+    }
+    for index, point in enumerate(points, 1):
+        figures[f"gain_db_L{index}"] = math.copysign(20 * math.log10(abs(point.gain())), point.rout())
+    for index, point in enumerate(points, 1):
+        figures[f"rout_mohm_L{index}"] = point.rout() / 1e6
+    for index, point in enumerate(points, 1):
+        figures[f"formula_rout_mohm_L{index}"] = point.stage().rout / 1e6
+    for index, point in enumerate(points, 1):
+        figures[f"cm_mv_L{index}"] = point.output_cm * 1e3
+    for index, point in enumerate(points, 1):
+        figures[f"vx_mv_L{index}"] = point.voltages["xp"] * 1e3
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
 def _layout(args):
     from haavo.layout import amplifier
 
     print(f"wrote {amplifier.build()}")
 
 
-COMMANDS = {"views": _views, "layout": _layout}
+COMMANDS = {"views": _views, "layout": _layout, "tables": _tables, "model": _model}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="haavo")
     parser.add_argument("command", choices=sorted(COMMANDS))
+    parser.add_argument("--corners", nargs="+", help="tables: process corners (default tt ff ss)")
+    parser.add_argument("--kit", default=KIT, help=f"tables: kit under PDK_ROOT (default {KIT})")
+    parser.add_argument("--process", help="model: process corner of the tables (tt, ff, ss)")
+    parser.add_argument("--temp", type=float, help="model: temperature, C")
+    parser.add_argument("--vdd", type=float, help="model: supply, V")
+    parser.add_argument("--code", type=int, help="model: trim code; without it the model trims at 27 C and 1.2 V")
     args = parser.parse_args(argv)
     try:
         COMMANDS[args.command](args)
-    except DesignError as error:
+    except (DesignError, TableError, StageError, BenchError) as error:
         print(f"haavo: {error}", file=sys.stderr)
         return 2
     return 0

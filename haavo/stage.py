@@ -1,0 +1,377 @@
+# ==============================================================================
+# stage.py
+# Operating point and small signal of the amplifier from the tables
+# ==============================================================================
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from haavo import circuit, measure, model, tables
+
+GMIN        = 1e-12
+STEP_LIMIT  = 0.1
+TOLERANCE   = 1e-9
+ITERATIONS  = 200
+CROSS_NODE  = "ccs"
+
+# Starting voltages, as fractions of the supply, for the nodes of the amplifier
+START = {
+    "ibias": 0.45, "vbp": 0.5, "pbx": 0.96, "tx": 0.96, "tail": 0.7, "xp": 0.09, "xn": 0.09,
+    "tp": 0.98, "tn": 0.98, "ccs": 0.5, "vbt": 0.55, "cmfb": 0.4, "cmq": 0.6, "cmr": 0.4,
+    "cmx": 0.96, "cmy": 0.05,
+}
+
+
+# Capacitances of a device taken with drain and source swapped
+SWAPPED = {"cgs": "cgd", "cgd": "cgs", "cdd": "css", "css": "cdd", "cdg": "csg", "csg": "cdg", "cds": "csd",
+           "csd": "cds"}
+
+
+class StageError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Conditions:
+    corner: str
+    temp: float
+    vdd: float
+    input_cm: float = measure.INPUT_CM
+    vocm: float = measure.VOCM
+    ibias: float = measure.IBIAS
+    load: float = measure.LOAD
+
+
+@dataclass
+class Element:
+    """Devices of one geometry in parallel on the same nodes."""
+    geometry: tables.Geometry
+    fingers: int
+    d: str
+    g: str
+    s: str
+    b: str
+    names: list = field(default_factory=list)
+
+    @property
+    def sign(self):
+        return 1 if self.geometry.kind == "nmos" else -1
+
+
+# ------------------------------------------------------------------------------
+# Netlist from the design file
+# ------------------------------------------------------------------------------
+def elements(design, code, vdd, cross_current=None):
+    """Devices of the amplifier, parallel ones merged. The trim pins are fixed,
+    so the logic is left out and each trimb node is held at its level. With
+    cross_current the DAC is replaced by that current into the cross pair."""
+    bits = measure.bits(code)
+    fixed = {"vdd": vdd, "vss": 0.0}
+    fixed |= {f"trimb{bit}": 0.0 if value else vdd for bit, value in enumerate(bits)}
+    merged = {}
+    for device in circuit.devices(design):
+        if device.group == "logic":
+            continue
+        if cross_current is not None and device.group in ("dac", "dac_switch") and device.name != "dac_diode":
+            continue
+        if device.group == "dac_switch" and not bits[int(device.name[-1])]:
+            continue
+        if device.group == "dac" and device.name.startswith("dac_bit") and not bits[int(device.name[7])]:
+            continue
+        geometry = tables.Geometry(device.kind, device.finger_w, device.l)
+        key = (geometry, device.d, device.g, device.s, device.b)
+        if key not in merged:
+            merged[key] = Element(geometry, 0, device.d, device.g, device.s, device.b)
+        merged[key].fingers += device.fingers
+        merged[key].names.append(device.name)
+    return list(merged.values()), fixed
+
+
+# ------------------------------------------------------------------------------
+# One device
+# ------------------------------------------------------------------------------
+def _bias(table, element, voltages, strict):
+    """Current from drain to source, its derivatives by drain, gate, source and
+    bulk voltage, and the table values. A device with its drain below its
+    source in the sense of its kind is taken with the two swapped."""
+    sign = element.sign
+    vd, vg, vs, vb = (voltages[node] for node in (element.d, element.g, element.s, element.b))
+    swapped = sign * (vd - vs) < 0
+    if swapped:
+        vd, vs = vs, vd
+    vgs, vds, vsb = sign * (vg - vs), sign * (vd - vs), sign * (vs - vb)
+    if not strict:
+        vgs = min(max(vgs, 0.0), tables.VGS[-1])
+        vds = min(vds, tables.VDS[-1])
+        vsb = min(max(vsb, 0.0), tables.VSB[-1])
+    else:
+        # An off device may sit a little below zero VGS, where it carries no current
+        vgs = max(vgs, 0.0) if vgs > -0.05 else vgs
+    try:
+        values = table.point(element.geometry, vgs, vds, vsb, element.fingers)
+    except tables.TableError as error:
+        raise StageError(f"device {element.names[0]}: {error}") from None
+    current = sign * values["id"]
+    gm, gds, gmb = values["gm"], values["gds"], values["gmb"]
+    slopes = {"d": gds, "g": gm, "s": -(gm + gds + gmb), "b": gmb}
+    if swapped:
+        current = -current
+        slopes = {"d": -slopes["s"], "g": -gm, "s": -gds, "b": -gmb}
+        values = values | {first: values[second] for first, second in SWAPPED.items()}
+    return current, slopes, values
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+@dataclass
+class OperatingPoint:
+    conditions: Conditions
+    code: int
+    outp: float
+    voltages: dict
+    vid: float
+    elements: list
+    values: list
+    nodes: list
+    matrix: np.ndarray
+    drive: np.ndarray
+    cross_current: float
+
+    def element(self, name):
+        """The merged element that holds a device, by its name or the start of it."""
+        for element, values in zip(self.elements, self.values):
+            if any(held == name or held.startswith(name) for held in element.names):
+                return element, values
+        raise StageError(f"no device {name} in the stage")
+
+    def voltage(self, node):
+        return self.voltages[node]
+
+    # --------------------------------------------------------------------------
+    # Small signal of the whole stage
+    # --------------------------------------------------------------------------
+    def rout(self):
+        """Differential output resistance at DC with the inputs held, as the bench injects it."""
+        inject = np.zeros(len(self.nodes))
+        inject[self.nodes.index("outp")] = 1.0
+        inject[self.nodes.index("outn")] = -1.0
+        change = np.linalg.solve(self.matrix, inject)
+        return change[self.nodes.index("outp")] - change[self.nodes.index("outn")]
+
+    def gain(self):
+        change = np.linalg.solve(self.matrix, -self.drive)
+        return change[self.nodes.index("outp")] - change[self.nodes.index("outn")]
+
+    def response(self, frequencies):
+        """Open-loop differential gain over frequency, with each device's charge
+        matrix from the tables and the bench's loads. Bulks are AC ground, so
+        only the drain, gate and source rows and columns are placed."""
+        capacitance = np.zeros_like(self.matrix)
+        feed = np.zeros(len(self.nodes))
+        index = {node: number for number, node in enumerate(self.nodes)}
+        share = {"inp": 0.5, "inn": -0.5}
+        for element, values in zip(self.elements, self.values):
+            terminals = {"d": element.d, "g": element.g, "s": element.s}
+            for row, first in terminals.items():
+                if first not in index:
+                    continue
+                for column, second in terminals.items():
+                    value = values[f"c{row}{column}"] if row == column else -values[f"c{row}{column}"]
+                    if second in index:
+                        capacitance[index[first], index[second]] += value
+                    elif second in share:
+                        feed[index[first]] += value * share[second]
+        for node in ("outp", "outn"):
+            capacitance[index[node], index[node]] += self.conditions.load
+
+        found = []
+        for frequency in frequencies:
+            omega = 2j * np.pi * frequency
+            change = np.linalg.solve(self.matrix + omega * capacitance, -(self.drive + omega * feed))
+            found.append(change[index["outp"]] - change[index["outn"]])
+        return np.array(found)
+
+    def crossing(self):
+        """Unity-gain frequency and phase margin of the open-loop response, as the bench finds them."""
+        frequencies = np.logspace(0, 10, 201)
+        return measure.unity_gain(frequencies, self.response(frequencies)) or (math.nan, math.nan)
+
+    @property
+    def output_cm(self):
+        return (self.voltages["outp"] + self.voltages["outn"]) / 2
+
+    # --------------------------------------------------------------------------
+    # The paper's model, side by side
+    # --------------------------------------------------------------------------
+    def side(self, name):
+        other = "n" if name == "p" else "p"
+        _, lower = self.element(f"load_lower_{name}")
+        _, upper = self.element(f"load_upper_{name}")
+        _, top_lower = self.element(f"top_lower_{name}")
+        _, top_upper = self.element(f"top_upper_{name}")
+        _, cross = self.element(f"cross_{name}")
+        _, cross_other = self.element(f"cross_{other}")
+        # The input device whose drain is this side's X
+        feeding = "input_n" if name == "p" else "input_p"
+        _, source = self.element(feeding)
+        c_x = (lower["cdb"] + lower["cgd"] + upper["cgs"] + source["cdb"] + source["cgd"] + cross["cdb"]
+               + cross["cgd"] + cross_other["cgg"])
+        c_out = self.conditions.load + upper["cdb"] + upper["cgd"] + top_upper["cdb"] + top_upper["cgd"]
+        for element, values in zip(self.elements, self.values):
+            if element.g == f"out{name}":
+                c_out += values["cgg"]
+        return model.Side(
+            gm_input=source["gm"], gds_input=source["gds"], gds_lower=lower["gds"],
+            gm_upper=upper["gm"] + upper["gmb"], gds_upper=upper["gds"],
+            gm_cross=-model.cross_conductance(cross["gm"], cross_other["gm"]),
+            gds_cross=cross["gds"], gds_top_lower=top_lower["gds"],
+            gm_top_upper=top_upper["gm"] + top_upper["gmb"], gds_top_upper=top_upper["gds"], c_x=c_x, c_out=c_out)
+
+    def stage(self):
+        return model.Stage(self.side("p"), self.side("n"))
+
+
+def solve(design, conditions, code, outp, cross_current=None, start=None, folder=tables.FOLDER):
+    """Operating point with the outputs held at outp and its mirror about 0.6 V
+    by the differential input, as the bench's servo holds them."""
+    table = tables.load(conditions.corner, conditions.temp, folder)
+    parts, fixed = elements(design, code, conditions.vdd, cross_current)
+    vdd = conditions.vdd
+    fixed |= {"vocm": conditions.vocm}
+    fixed |= {f"trim[{bit}]": vdd * value for bit, value in enumerate(measure.bits(code))}
+    free = sorted({node for part in parts for node in (part.d, part.g, part.s, part.b)} - set(fixed) - {"inp", "inn"})
+    target = 2 * outp - measure.MIRROR
+    guess = {node: START.get(node, 0.5) * vdd for node in free}
+    guess |= {"outp": outp, "outn": measure.MIRROR - outp}
+    guess |= {f"dbit{bit}": vdd for bit in range(measure.BITS)}
+    if start:
+        guess |= {node: value for node, value in start.items() if node in guess}
+    unknowns = np.array([guess[node] for node in free] + [0.0])
+    index = {node: number for number, node in enumerate(free)}
+    size = len(free) + 1
+
+    def evaluate(vector, strict=False):
+        voltages = dict(fixed)
+        voltages |= {node: vector[index[node]] for node in free}
+        vid = vector[-1]
+        voltages["inp"] = conditions.input_cm + vid / 2
+        voltages["inn"] = conditions.input_cm - vid / 2
+        residual = np.zeros(size)
+        jacobian = np.zeros((size, size))
+        found = []
+        for part in parts:
+            current, slopes, values = _bias(table, part, voltages, strict)
+            found.append(values)
+            for node, flow in ((part.d, current), (part.s, -current)):
+                if node not in index:
+                    continue
+                row = index[node]
+                residual[row] += flow
+                for terminal, slope in slopes.items():
+                    other = getattr(part, terminal)
+                    direction = 1 if node == part.d else -1
+                    if other in index:
+                        jacobian[row, index[other]] += direction * slope
+                    elif other in ("inp", "inn"):
+                        jacobian[row, -1] += direction * slope * (0.5 if other == "inp" else -0.5)
+        for node, row in index.items():
+            residual[row] += GMIN * voltages[node]
+            jacobian[row, row] += GMIN
+        if "ibias" in index:
+            residual[index["ibias"]] -= conditions.ibias
+        if cross_current is not None:
+            residual[index[CROSS_NODE]] -= cross_current
+        residual[-1] = voltages["outp"] - voltages["outn"] - target
+        jacobian[-1, index["outp"]] = 1.0
+        jacobian[-1, index["outn"]] = -1.0
+        return residual, jacobian, voltages, found
+
+    for _ in range(ITERATIONS):
+        residual, jacobian, voltages, found = evaluate(unknowns)
+        try:
+            step = np.linalg.solve(jacobian, -residual)
+        except np.linalg.LinAlgError:
+            raise StageError(f"singular operating point at code {code}, output {outp:g} V") from None
+        largest = np.max(np.abs(step[:-1])) if len(step) > 1 else 0.0
+        if largest > STEP_LIMIT:
+            step *= STEP_LIMIT / largest
+        unknowns = unknowns + step
+        if largest < TOLERANCE and abs(step[-1]) < TOLERANCE:
+            break
+    else:
+        raise StageError(f"no operating point at code {code}, output {outp:g} V after {ITERATIONS} steps "
+                         f"({conditions.corner}, {conditions.temp:g} C, {vdd:g} V)")
+
+    residual, jacobian, voltages, found = evaluate(unknowns, strict=True)
+    if np.max(np.abs(residual[:-1])) > 1e-12:
+        raise StageError(f"operating point at code {code}, output {outp:g} V leaves {np.max(np.abs(residual)):.3g} A")
+    cross = sum(sign_current for sign_current in _cross_currents(parts, found))
+    return OperatingPoint(conditions, code, outp, voltages, unknowns[-1], parts, found, free,
+                          jacobian[:-1, :-1], jacobian[:-1, -1], cross)
+
+
+def _cross_currents(parts, found):
+    for part, values in zip(parts, found):
+        if any(name.startswith("cross_") for name in part.names):
+            yield values["id"]
+
+
+# ------------------------------------------------------------------------------
+# Levels and the latch
+# ------------------------------------------------------------------------------
+def levels(design, conditions, code, cross_current=None, folder=tables.FOLDER):
+    """Operating points at the bench's seven output levels, each started from the last."""
+    found, start = {}, None
+    for outp in sorted(measure.LEVELS, key=lambda level: abs(level - measure.VOCM)):
+        point = solve(design, conditions, code, outp, cross_current, start, folder)
+        found[outp] = point
+        start = point.voltages
+    return [found[outp] for outp in measure.LEVELS]
+
+
+def least_rout(points):
+    return min(point.rout() for point in points)
+
+
+def latch_current(design, conditions, tolerance=1e-4, folder=tables.FOLDER):
+    """Cross-pair current at which the least output resistance over the levels
+    crosses zero, with the DAC replaced by an ideal current. The search spans
+    the DAC's own currents at the lowest and highest code."""
+    def latches(current):
+        return least_rout(levels(design, conditions, 0, current, folder)) <= 0
+
+    low, high = (levels(design, conditions, code, folder=folder)[measure.MID].cross_current
+                 for code in (0, 2 ** measure.BITS - 1))
+    if latches(low):
+        raise StageError(f"the stage latches with {low * 1e6:.3g} uA in the cross pair, the DAC's lowest current")
+    if not latches(high):
+        raise StageError(f"the stage does not latch with {high * 1e6:.3g} uA in the cross pair, the DAC's highest")
+    while high - low > tolerance * high:
+        middle = (low + high) / 2
+        if latches(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def latch_code(design, conditions, folder=tables.FOLDER):
+    """Lowest code at which some level latches, by bisection over the codes."""
+    def latches(code):
+        return least_rout(levels(design, conditions, code, folder=folder)) <= 0
+
+    low, high = 0, 2 ** measure.BITS - 1
+    if latches(low):
+        return low
+    if not latches(high):
+        return None
+    while high - low > 1:
+        middle = (low + high) // 2
+        if latches(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+

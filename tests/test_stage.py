@@ -1,0 +1,107 @@
+# ==============================================================================
+# test_stage.py
+# Table model of the whole stage against the schematic
+# ==============================================================================
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from haavo import design, measure, stage, tables
+from haavo.views import spice
+
+TT = stage.Conditions("tt", 27.0, 1.2)
+CODE = 29
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return design.load()
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("schematic")
+    netlist = spice.write(folder / "amplifier.spice")
+    models = measure.Models(measure.kit_models("tt"), 27.0, 1.2)
+    levels, _ = measure.run_code(models, netlist, CODE, 27.0, 1.2, folder)
+    return levels
+
+
+@pytest.fixture(scope="module")
+def points(sizes):
+    return stage.levels(sizes, TT, CODE)
+
+
+# ------------------------------------------------------------------------------
+# Against the schematic at one code
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("level", [0, measure.MID])
+def test_gain_and_rout_follow_the_schematic(schematic, points, level):
+    simulated, modelled = schematic[level], points[level]
+    assert modelled.rout() == pytest.approx(simulated.rout, rel=0.01), (modelled.rout(), simulated.rout)
+    gain = 20 * math.log10(abs(modelled.gain()))
+    assert gain == pytest.approx(simulated.gain_db, abs=0.2), (gain, simulated.gain_db)
+    assert modelled.output_cm == pytest.approx(simulated.cm, abs=1e-3)
+
+
+def test_side_formulas_hold_at_mid_output(points):
+    middle = points[measure.MID]
+    assert middle.stage().rout == pytest.approx(middle.rout(), rel=1e-3)
+    assert middle.stage().gain == pytest.approx(middle.gain(), rel=1e-3)
+
+
+def test_unity_gain_follows_the_schematic(tmp_path, sizes):
+    netlist = spice.write(tmp_path / "amplifier.spice")
+    models = measure.Models(measure.kit_models("tt"), 27.0, 1.2)
+    _, response = measure.run_code(models, netlist, CODE, 27.0, 1.2, tmp_path)
+    simulated, _ = measure.unity_gain(*response)
+    crossing, _ = stage.solve(sizes, TT, CODE, measure.LEVELS[measure.MID]).crossing()
+    assert crossing == pytest.approx(simulated, rel=0.1), (crossing, simulated)
+
+
+def test_cross_current_follows_the_code(sizes):
+    low, high = (stage.solve(sizes, TT, code, 0.6).cross_current for code in (28, 29))
+    unit = high - low
+    assert 0.05e-6 < unit < 0.2e-6
+    assert stage.solve(sizes, TT, 0, 0.6).cross_current == pytest.approx(40 * unit, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Least output resistance
+# ------------------------------------------------------------------------------
+def fake(rout):
+    return SimpleNamespace(rout=lambda: rout)
+
+
+@pytest.mark.parametrize("order", [(3e6, -1e6, 5e6), (5e6, 3e6, -1e6), (-1e6, 5e6, 3e6)])
+def test_least_rout_whatever_the_order(order):
+    assert stage.least_rout([fake(value) for value in order]) == -1e6
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+def test_missing_table_fails(tmp_path, sizes):
+    with pytest.raises(tables.TableError, match="no table"):
+        stage.solve(sizes, TT, CODE, 0.6, folder=tmp_path)
+
+
+def test_design_without_the_cross_pair_fails(tmp_path):
+    text = design.DESIGN.read_text()
+    start = text.index("[device.cross]")
+    end = text.index("[", start + 1)
+    path = tmp_path / "amplifier.toml"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(design.DesignError, match="device.cross"):
+        stage.solve(design.load(path), TT, CODE, 0.6)
+
+
+def test_code_out_of_range_fails(sizes):
+    with pytest.raises(measure.BenchError, match="outside"):
+        stage.solve(sizes, TT, 64, 0.6)
+
+
+def test_supply_beyond_the_tables_fails(sizes):
+    with pytest.raises(stage.StageError, match="outside the table"):
+        stage.solve(sizes, stage.Conditions("tt", 27.0, 1.5), CODE, 0.6)
