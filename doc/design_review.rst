@@ -78,9 +78,10 @@ signoff/pending until it exists.
      - The cross-coupled pair presents minus gm of one device on each side,
        not minus gm/2.
      - moderate
-     - The model uses minus gm of one device from each X node.
-     - Later: the model against a deck of the pair alone in antiphase, within
-       2 %.
+     - The model uses minus gm of one device from each X node
+       (haavo/model.py).
+     - tests/test_model.py: the model against a deck of the pair alone in
+       antiphase, within 2 % (1e-4 at tt), and more than 30 % from -gm/2.
    * - 7
      - A recovery bench open-loop or at unity gain cannot show a latch.
      - moderate
@@ -91,9 +92,11 @@ signoff/pending until it exists.
      - Table width scaling: one wide finger and many narrow fingers differ by
        10 % or more in current.
      - moderate
-     - Tables at the primitive's finger width, scaled only by whole fingers.
-       Ratios in the first cut are set by fingers of equal width.
-     - Later: table test within 0.5 % on triode gds and gm.
+     - Tables at each finger width and length of the design file, one finger
+       each, scaled only by whole fingers (haavo/tables.py).
+     - tests/test_tables.py: triode gds and gm at off-grid biases and two
+       finger counts within 0.5 % at tt, ss_hot and ff_cold (at most
+       0.026 %, doc/reports/model.rst).
    * - 9
      - Shrinking the lower device latches the mid level, yet the unsigned
        gain over swing rises, so the fault is caught by the wrong row.
@@ -224,3 +227,56 @@ The findings are listed in the following table.
 The loop's sign, its start-up from outputs at either rail, its dependence on
 vocm from 0.45 to 0.75 V and the absence of DC current from the outputs held in
 the same review.
+
+4. Review of the stage model
+----------------------------
+
+The tables and the stage model were compared with the schematic at tt, ss_hot
+and ff_cold (doc/reports/model.rst). The cases found while building them are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 20
+     - The per-side model with each side's own cross-device gm gives a
+       negative output resistance at the 0.4/0.8 V level at tt, code 29
+       (-37.6 Mohm against +23.7 Mohm simulated), because the two devices
+       carry unequal currents there and their common source moves.
+     - moderate
+     - Each side takes twice the series gm of the two devices, and the
+       model's figures come from a solve of the whole stage from the tables,
+       with the per-side values printed beside them.
+     - tests/test_stage.py: output resistance and gain at the 0.3 V and
+       mid levels against the trim bench at tt; tests/test_model.py: series
+       gm in both orders.
+   * - 21
+     - A side whose D is so negative that D + gm2 + gds2 < 0 gives a positive
+       Gload and Gout, so the stage is not flagged as latched while X alone
+       is unstable.
+     - minor
+     - Stage.latched also flags D + gm2 + gds2 <= 0. With the first-cut
+       sizes this needs D below about -163 uS, far outside the trim range.
+     - tests/test_model.py, with gm_cross of 300 uS.
+   * - 22
+     - Two-terminal capacitors from cgs, cgd, cdb and cgg put the phase
+       margin at tt 7 degrees above the schematic's.
+     - minor
+     - The tables store the charge matrix of the drain, gate and source
+       rows, and the model places it whole. The margin is then 2 degrees
+       high; junction capacitances are not in the tables.
+     - tests/test_stage.py: unity-gain frequency within 10 % and phase margin
+       within 4 degrees of the trim bench at tt.
+   * - 23
+     - At 1.26 V the cross pair's VBS reaches 0.6 V, the edge of a table
+       swept to VSB 0.6 V.
+     - minor
+     - The tables are swept to VSB 0.8 V. A bias outside the tables fails
+       the model with the device's name.
+     - tests/test_stage.py: a supply of 1.5 V fails with "outside the table".

@@ -55,9 +55,10 @@ def test_unity_gain_follows_the_schematic(tmp_path, sizes):
     netlist = spice.write(tmp_path / "amplifier.spice")
     models = measure.Models(measure.kit_models("tt"), 27.0, 1.2)
     _, response = measure.run_code(models, netlist, CODE, 27.0, 1.2, tmp_path)
-    simulated, _ = measure.unity_gain(*response)
-    crossing, _ = stage.solve(sizes, TT, CODE, measure.LEVELS[measure.MID]).crossing()
+    simulated, simulated_margin = measure.unity_gain(*response)
+    crossing, margin = stage.solve(sizes, TT, CODE, measure.LEVELS[measure.MID]).crossing()
     assert crossing == pytest.approx(simulated, rel=0.1), (crossing, simulated)
+    assert margin == pytest.approx(simulated_margin, abs=4), (margin, simulated_margin)
 
 
 def test_cross_current_follows_the_code(sizes):

@@ -335,3 +335,28 @@ def test_sweep_off_the_grid_fails(tmp_path):
                      np.column_stack([gate + 0.005, drain, np.zeros_like(gate), *device]))
     with pytest.raises(TableError, match=r"v\(g\) is not on the table's grid"):
         tables.sweep_values(tables.read_raw(path), path, [LOAD], 0.0, vds)
+
+
+# ------------------------------------------------------------------------------
+# Random biases
+# ------------------------------------------------------------------------------
+def test_random_biases_follow_ngspice(tmp_path):
+    generator = np.random.default_rng(2026)
+    table = tables.load("tt", 27.0)
+    points = []
+    for geometry in table.shapes:
+        for _ in range(10):
+            vds = generator.uniform(0.005, 0.2) if generator.random() < 0.5 else generator.uniform(0.2, 1.2)
+            points.append((geometry, int(generator.integers(1, 9)), generator.uniform(0.2, 1.2), vds,
+                           generator.uniform(0.0, 0.6)))
+    direct = tables.simulate_points(points, "tt", 27.0, tmp_path)
+
+    worst = 0.0
+    for (geometry, fingers, vgs, vds, vsb), values in zip(points, direct):
+        found = table.point(geometry, vgs, vds, vsb, fingers, tables.LOGARITHMIC)
+        for quantity in tables.LOGARITHMIC:
+            error = abs(found[quantity] / values[quantity] - 1)
+            worst = max(worst, error)
+            assert error < LIMIT, (f"{geometry} x{fingers} at VGS {vgs:.3f}, VDS {vds:.3f}, VSB {vsb:.3f}: "
+                                   f"table {quantity} {found[quantity]:.6g}, ngspice {values[quantity]:.6g}")
+    print(f"largest error of id, gm, gds and gmb over {len(points)} biases: {worst:.3%}")

@@ -1,0 +1,357 @@
+.. ==============================================================================
+.. model.rst
+.. gm/ID tables and the stage model against the schematic
+.. ==============================================================================
+
+Tables and model of the stage
+=============================
+
+1. Design
+---------
+
+The sizing and the prediction of the trim code rest on two parts. The gm/ID
+tables hold the kit's sg13_lv_nmos and sg13_lv_pmos devices at every finger
+width and length of design/amplifier.toml, one finger each, and a device of
+several fingers is scaled by whole fingers. The stage model solves the
+amplifier's operating point from those tables and reads its small-signal
+figures from the devices' table values at that point.
+
+The tables are built by ``python3 -m haavo tables`` (haavo/tables.py) and the
+model is run by ``python3 -m haavo model`` (haavo/model.py, haavo/stage.py).
+
+2. Tables
+---------
+
+Each corner (mos_tt, mos_ff, mos_ss of cornerMOSlv.lib) is swept by one ngspice
+process with one thread, and the three run side by side. Every geometry of the
+design file is placed on one set of nodes, with the PMOS nodes mirrored about
+ground, so one nested DC sweep serves all twelve geometries. The sweep is
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Range
+     - Step
+   * - VGS
+     - 0 to 1.3 V
+     - 25 mV
+   * - VDS
+     - 0 to 0.19 V, then 0.2 to 1.3 V
+     - 10 mV, then 25 mV
+   * - VSB
+     - 0 to 0.8 V
+     - 0.1 V
+   * - Temperature
+     - 27, -40 and 125 C
+     -
+
+The quantities stored are ID, gm, gds, gmb, VTH and the charge matrix of the
+drain, gate and source rows (cgg, cgs, cgd, cdb, cdd, cdg, cds, csd, csg, css),
+in build/tables/CORNER_TEMPC.npz. Biases are magnitudes for both kinds. A
+lookup interpolates with cubic Lagrange weights on the four nearest grid
+points of each axis, along VDS on the values themselves and along VSB and VGS
+on the logarithms of ID, gm, gds and gmb, which are near exponential in weak
+inversion. A bias outside the grid, a geometry that the tables do not hold,
+a fraction of a finger, a missing or garbled file and a kit that is not under
+PDK_ROOT each fail with a message.
+
+The tables are compared with direct ngspice operating points at biases off the
+grid in every axis, each at two finger counts (tests/test_tables.py). The
+errors are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device and bias
+     - Quantity
+     - tt, 27 C
+     - ss, 125 C
+     - ff, -40 C
+   * - Lower load, nmos 0.7/2 um, 12 and 5 fingers, VGS 0.437 V, VDS 0.113 V
+     - gds (triode)
+     - +0.005 %
+     - +0.002 %
+     - +0.014 %
+   * - Cross pair, pmos 2/1 um, 6 and 3 fingers, VSG 0.387 V, VSD 0.437 V, VBS 0.137 V
+     - gm
+     - -0.026 %
+     - -0.005 %
+     - +0.008 %
+
+At 120 random biases at tt 27 C, ten for each geometry (VGS 0.2 to 1.2 V, VDS
+5 mV to 1.2 V, VSB 0 to 0.6 V, 1 to 8 fingers, seed 2026), the largest error
+on ID, gm, gds and gmb was 0.107 %
+(``python3 -m pytest -s tests/test_tables.py -k random_biases``).
+
+The time to build all tables was measured with ``taskset -c 0,1`` on this
+machine, in a clean folder: 72 s of wall time (116 s of CPU) for the three
+corners, against the CI budget of 3 minutes on two cores. The tables take
+290 MB and are built in CI, never committed.
+
+3. Model
+--------
+
+The paper on negative resistance with self-cascode transistors gives the output
+resistance with a negative resistance in parallel (Section 2, Equation 3) and
+the ratio of the lower device's drain voltage to the output drain voltage
+(Section 4, Equation 4). Both are in haavo/model.py, with the net conductance
+at X, Gload, Gtop, Gout, the share of the input current that reaches the
+output, the gain and the poles of one side. The upper device's gm counts its
+body term, because its source moves with X. With this, Equation 4 agrees with a
+simulated self-cascode of the first-cut load devices within 0.002 %, and
+without the body term it is 6.9 % high (tests/test_model.py).
+
+The cross-coupled pair presents minus gm of one device on each side when both
+devices carry equal currents. A simulated pair driven in antiphase gave
+-67.80 uS at 8 uA, against -67.80 uS from the tables (gm plus the device's own
+gds). Where the currents differ, as at every output level but the middle, the
+common source node moves with the signal, and each side sees twice the series
+combination of the two gm (2 gm1 gm2 / (gm1 + gm2)). The first form, with each
+side's own gm, gave a negative output resistance at the 0.4/0.8 V level at tt
+(-37.6 Mohm, against +23.7 Mohm simulated).
+
+The operating point is solved from the tables for the whole netlist of the
+design file, with the trim logic replaced by its levels, the output levels held
+by the differential input as the bench's servo holds them, and the common-mode
+loop closed. The output resistance and the gain at DC come from the same
+conductance matrix, and the open-loop response from it with each device's
+charge matrix and the 1 pF loads. The latch current is the cross-pair current,
+from an ideal source in place of the DAC, at which the least output resistance
+over the seven levels reaches zero.
+
+4. Study of the first cut
+-------------------------
+
+The model was run beside the trim bench on the schematic netlist of the same
+design file, at tt (27 C, 1.2 V), ss_hot (125 C, 1.14 V) and ff_cold (-40 C,
+1.26 V). The schematic is trimmed at 27 C and 1.2 V by the bench's search, and
+both are measured at the schematic's trimmed code. The schematic's latch
+current is found by bisection on a copy of the netlist whose DAC is replaced by
+a current from vdd into ccs. Every figure below comes from the following run,
+which took 3 min 21 s on one core::
+
+    python3 benches/model_study.py --dir /tmp/study
+
+It was run on main at 4dfe0c6 with the tables of Section 2.
+
+4.1 Latch code and latch current
+................................
+
+The latch code is found at 27 C and 1.2 V. The latch current is given at 27 C
+and 1.2 V and at the corner's own supply and temperature. The figures are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Latch code, schematic
+     - Latch code, model
+     - Latch current at 27 C, schematic / model
+     - Latch current at the corner, schematic / model
+   * - tt
+     - 32
+     - 32
+     - 8.036 / 8.038 uA
+     - 8.036 / 8.038 uA
+   * - ss_hot
+     - 13
+     - 13
+     - 5.663 / 5.663 uA
+     - 7.445 / 7.442 uA
+   * - ff_cold
+     - 55
+     - 55
+     - 11.140 / 11.150 uA
+     - 10.062 / 10.065 uA
+
+The latch currents agree within 0.1 %, and the latch codes are equal. The
+latch current rises by 31 % from 27 to 125 C at ss and falls by 10 % from
+27 to -40 C at ff, which is the drift that the tracking bias must follow.
+
+4.2 Gain and output resistance over the swing
+.............................................
+
+The figures at each output level are listed in the following tables, at the
+schematic's trimmed code. "Per side" is the one-side form of Section 3 with
+the series gm of the cross pair. Gains are magnitudes, because the bench signs
+every gain of a run negative once any level latches.
+
+The figures at tt, code 29, are as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - outp
+     - Gain, schematic (dB)
+     - Gain, model (dB)
+     - Gain, per side (dB)
+     - Rout, schematic (Mohm)
+     - Rout, model (Mohm)
+     - Rout, per side (Mohm)
+   * - 0.3 V
+     - 55.62
+     - 55.63
+     - 56.45
+     - 12.01
+     - 12.01
+     - 12.90
+   * - 0.4 V
+     - 61.59
+     - 61.58
+     - 63.74
+     - 23.66
+     - 23.63
+     - 29.61
+   * - 0.5 V
+     - 67.35
+     - 67.33
+     - 69.18
+     - 45.66
+     - 45.57
+     - 55.77
+   * - 0.6 V
+     - 70.29
+     - 70.26
+     - 70.26
+     - 63.93
+     - 63.75
+     - 63.75
+
+The figures at ss_hot, code 10, are as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - outp
+     - Gain, schematic (dB)
+     - Gain, model (dB)
+     - Gain, per side (dB)
+     - Rout, schematic (Mohm)
+     - Rout, model (Mohm)
+     - Rout, per side (Mohm)
+   * - 0.3 V
+     - 40.01
+     - 40.02
+     - 40.17
+     - 2.84
+     - 2.84
+     - 2.91
+   * - 0.4 V
+     - 47.30
+     - 47.31
+     - 47.41
+     - 6.53
+     - 6.54
+     - 6.58
+   * - 0.5 V
+     - 48.84
+     - 48.84
+     - 48.91
+     - 7.77
+     - 7.77
+     - 7.82
+   * - 0.6 V
+     - 49.28
+     - 49.28
+     - 49.28
+     - 8.16
+     - 8.17
+     - 8.17
+
+The figures at ff_cold, code 52, are as follows. The stage latches from 0.4 to
+0.8 V at the code trimmed at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - outp
+     - Gain, schematic (dB)
+     - Gain, model (dB)
+     - Gain, per side (dB)
+     - Rout, schematic (Mohm)
+     - Rout, model (Mohm)
+     - Rout, per side (Mohm)
+   * - 0.3 V
+     - 71.27
+     - 71.29
+     - 56.79
+     - 55.88
+     - 55.97
+     - -8.11
+   * - 0.4 V
+     - 68.51
+     - 68.51
+     - 76.38
+     - -40.16
+     - -40.16
+     - -103.52
+   * - 0.5 V
+     - 63.00
+     - 63.01
+     - 63.26
+     - -21.14
+     - -21.15
+     - -21.88
+   * - 0.6 V
+     - 61.84
+     - 61.85
+     - 61.85
+     - -18.46
+     - -18.47
+     - -18.47
+
+The levels above 0.6 V mirror those below it in every run, within 0.01 dB.
+The model's output common mode agrees with the schematic's within 0.02 mV at
+every level of the three corners (tt 588.7 to 592.7 mV, ss_hot 587.5 to
+599.7 mV, ff_cold 575.2 to 593.6 mV).
+
+4.3 Unity-gain frequency and phase margin
+.........................................
+
+The crossing of the open-loop response at mid-output is listed in the
+following table. "One pole" is the per-side estimate of Section 3, with the pole
+at X from the table capacitances. At ff_cold the bench fails both figures,
+because the mid level latches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UGF, schematic / model / one pole
+     - Phase margin, schematic / model / one pole
+   * - tt
+     - 14.30 / 14.89 / 14.69 MHz
+     - 62.7 / 64.7 / 68.5 deg
+   * - ss_hot
+     - 10.19 / 10.57 / 10.26 MHz
+     - 67.0 / 68.8 / 72.5 deg
+   * - ff_cold
+     - failed / 19.19 / 19.16 MHz
+     - failed / 241.6 / 65.5 deg
+
+5. Where the model and the simulation differ
+--------------------------------------------
+
+At DC the model follows the schematic within 0.03 dB in gain and 0.3 % in
+output resistance at every level, and within 0.1 % in latch current. What
+remains comes from the table interpolation (Section 2).
+
+The per-side form agrees at mid-output, where the two sides are mirror images,
+and departs at the other levels by up to 25 % in output resistance at tt and
+by a sign at ff_cold. Off the middle, the two X nodes do not swing in antiphase
+with equal amplitude, and the common-mode loop responds to the unequal
+output conductances. The model's figures therefore come from the solve of the
+whole stage, and the per-side values are printed beside them for the sizing
+step's reasoning.
+
+The model's unity-gain frequency is 4 % high and its phase margin 2 degrees
+high at tt and ss_hot. The tables hold no junction capacitances (the kit's
+model reports them apart from its charge matrix), which add about 12 fF at
+each X node and about 8 fF at each output in the schematic at tt. A junction
+capacitance of one finger does not scale with the finger count, because the
+kit's device shares its inner diffusions. An earlier form of the model,
+with two-terminal capacitors in place of the charge matrix, gave 70.0 degrees
+at tt, 7 degrees high.

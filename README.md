@@ -14,8 +14,17 @@ and signed off, and the PTAT front end of a temperature sensor beside it.
 ## Commands
 
 ```
-make          # netlist and layout of the amplifier, from design/amplifier.toml
+make          # gm/ID tables, netlist and layout of the amplifier
 make test     # pytest, then the sign-off of the amplifier
+```
+
+The steps can be run one at a time:
+
+```
+python3 -m haavo tables                                    # gm/ID tables, build/tables/
+python3 -m haavo model --process ss --temp 125 --vdd 1.14  # stage model, trimmed at 27 C
+python3 -m haavo views                                     # SPICE netlist
+python3 -m haavo layout                                    # layout
 ```
 
 `make test` ends with `signoff run signoff/amplifier.toml`. Only a last line of
@@ -45,8 +54,8 @@ PDK_ROOT (default /opt/pdk).
 | Path | Contents |
 |---|---|
 | design/amplifier.toml | sizes of the amplifier, each with its reason |
-| haavo/ | the tool: design reader, device list, views and layout |
+| haavo/ | the tool: design reader, device list, tables, stage model, views and layout |
 | benches/ | benches run by the sign-off, with their measurement scripts |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
-| doc/ | design review and reports |
+| doc/ | design review and reports (doc/reports/model.rst for the tables and model) |
 | tests/ | pytest tests; tests/cases and tests/fixtures hold their inputs |
