@@ -42,13 +42,7 @@ def schematic_latch_current(models, folder, low=2e-6, high=20e-6, tolerance=1e-4
 
     if latches(low) or not latches(high):
         raise measure.BenchError(f"the schematic's latch current is not between {low * 1e6:g} and {high * 1e6:g} uA")
-    while high - low > tolerance * high:
-        middle = (low + high) / 2
-        if latches(middle):
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
+    return stage.bisect(latches, low, high, tolerance)
 
 
 # ------------------------------------------------------------------------------
@@ -83,7 +77,7 @@ def corner(name, folder):
     points = stage.levels(sizes, conditions, code)
     crossing, margin = points[measure.MID].crossing()
     found["model"] = {
-        "latch_code": stage.latch_code(sizes, trim_conditions),
+        "latch_code": stage.latch_search(sizes, trim_conditions).latch,
         "latch_current_trim_ua": stage.latch_current(sizes, trim_conditions) * 1e6,
         "latch_current_ua": stage.latch_current(sizes, conditions) * 1e6,
         "ugf_mhz": crossing / 1e6,

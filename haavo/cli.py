@@ -26,7 +26,7 @@ def _tables(args):
 
 
 def _model(args):
-    from haavo import design, measure, stage, trim
+    from haavo import design, measure, stage
 
     if args.process is None or args.temp is None or args.vdd is None:
         raise StageError("model needs --process, --temp and --vdd")
@@ -35,12 +35,12 @@ def _model(args):
     conditions = stage.Conditions(args.process, args.temp, args.vdd)
     figures = {}
     if args.code is None:
-        latch = stage.latch_code(sizes, trimming)
-        if latch is None or latch - 1 - trim.GUARD < trim.LOWEST:
-            raise StageError(f"the model's latch code at 27 C is {latch}, which leaves no trimmed code")
-        figures |= {"latch_current_trim_ua": stage.latch_current(sizes, trimming) * 1e6, "latch_code": latch,
-                    "best_code": latch - 1, "trimmed_code": latch - 1 - trim.GUARD}
-        code = latch - 1 - trim.GUARD
+        search = stage.latch_search(sizes, trimming)
+        if search.failure:
+            raise StageError(f"the model's trim at 27 C failed: {search.failure}")
+        figures |= {"latch_current_trim_ua": stage.latch_current(sizes, trimming) * 1e6, "latch_code": search.latch,
+                    "best_code": search.best, "trimmed_code": search.trimmed}
+        code = search.trimmed
     else:
         code = figures["code"] = args.code
     points = stage.levels(sizes, conditions, code)

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from haavo import circuit, measure, model, tables
+from haavo import circuit, measure, model, tables, trim
 
 GMIN        = 1e-12
 STEP_LIMIT  = 0.1
@@ -335,6 +335,17 @@ def least_rout(points):
     return min(point.rout() for point in points)
 
 
+def bisect(latches, low, high, tolerance):
+    """Edge between a value that holds and one that latches, within tolerance times high."""
+    while high - low > tolerance * high:
+        middle = (low + high) / 2
+        if latches(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
 def latch_current(design, conditions, tolerance=1e-4, folder=tables.FOLDER):
     """Cross-pair current at which the least output resistance over the levels
     crosses zero, with the DAC replaced by an ideal current. The search spans
@@ -348,30 +359,9 @@ def latch_current(design, conditions, tolerance=1e-4, folder=tables.FOLDER):
         raise StageError(f"the stage latches with {low * 1e6:.3g} uA in the cross pair, the DAC's lowest current")
     if not latches(high):
         raise StageError(f"the stage does not latch with {high * 1e6:.3g} uA in the cross pair, the DAC's highest")
-    while high - low > tolerance * high:
-        middle = (low + high) / 2
-        if latches(middle):
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
+    return bisect(latches, low, high, tolerance)
 
 
-def latch_code(design, conditions, folder=tables.FOLDER):
-    """Lowest code at which some level latches, by bisection over the codes."""
-    def latches(code):
-        return least_rout(levels(design, conditions, code, folder=folder)) <= 0
-
-    low, high = 0, 2 ** measure.BITS - 1
-    if latches(low):
-        return low
-    if not latches(high):
-        return None
-    while high - low > 1:
-        middle = (low + high) // 2
-        if latches(middle):
-            high = middle
-        else:
-            low = middle
-    return high
-
+def latch_search(design, conditions, folder=tables.FOLDER):
+    """The trim step's search for the lowest latching code, run on the model."""
+    return trim.find_latch(lambda code: least_rout(levels(design, conditions, code, folder=folder)) <= 0)

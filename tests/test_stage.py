@@ -2,12 +2,15 @@
 # test_stage.py
 # Table model of the whole stage against the schematic
 # ==============================================================================
+import importlib.util
 import math
+import subprocess
+import sys
 from types import SimpleNamespace
 
 import pytest
 
-from haavo import design, measure, stage, tables
+from haavo import ROOT, design, measure, stage, tables, trim
 from haavo.views import spice
 
 TT = stage.Conditions("tt", 27.0, 1.2)
@@ -66,6 +69,59 @@ def test_cross_current_follows_the_code(sizes):
     unit = high - low
     assert 0.05e-6 < unit < 0.2e-6
     assert stage.solve(sizes, TT, 0, 0.6).cross_current == pytest.approx(40 * unit, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Latch code and latch current against the schematic
+# ------------------------------------------------------------------------------
+def study():
+    spec = importlib.util.spec_from_file_location("model_study", ROOT / "benches" / "model_study.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_latch_code_follows_the_schematic(tmp_path, sizes):
+    netlist = spice.write(tmp_path / "amplifier.spice")
+    models = measure.Models(measure.kit_models("tt"), 27.0, 1.2)
+    simulated = trim.find_latch(trim.latch_test(models, netlist, tmp_path, None, "amplifier", 27.0))
+    modelled = stage.latch_search(sizes, TT)
+    assert modelled.failure == "" and simulated.failure == ""
+    assert modelled.latch == simulated.latch
+
+
+def test_latch_current_follows_the_schematic(tmp_path, sizes):
+    models = measure.Models(measure.kit_models("tt"), 27.0, 1.2)
+    simulated = study().schematic_latch_current(models, tmp_path)
+    modelled = stage.latch_current(sizes, TT)
+    assert modelled == pytest.approx(simulated, rel=0.005), (modelled, simulated)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+def haavo(*words):
+    return subprocess.run([sys.executable, "-m", "haavo", *words], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_model_command_prints_the_figures(points):
+    done = haavo("model", "--process", "tt", "--temp", "27", "--vdd", "1.2", "--code", str(CODE))
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert int(printed["code"]) == CODE
+    assert float(printed["gain_mid_db"]) == pytest.approx(20 * math.log10(points[measure.MID].gain()), abs=1e-3)
+    assert float(printed["rout_min_mohm"]) == pytest.approx(points[0].rout() / 1e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("words, message", [
+    (["--process", "tt", "--temp", "27"], "needs --process, --temp and --vdd"),
+    (["--process", "nokit", "--temp", "27", "--vdd", "1.2", "--code", "29"], "no corner"),
+    (["--process", "tt", "--temp", "30", "--vdd", "1.2", "--code", "29"], "no table at 30 C"),
+])
+def test_model_command_fails_clearly(words, message):
+    done = haavo("model", *words)
+    assert done.returncode == 2
+    assert message in done.stderr
 
 
 # ------------------------------------------------------------------------------
