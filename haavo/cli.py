@@ -44,35 +44,28 @@ def _model(args):
     else:
         code = figures["code"] = args.code
     points = stage.levels(sizes, conditions, code)
+    try:
+        figures["latch_current_ua"] = stage.latch_current(sizes, conditions) * 1e6
+    except StageError as error:
+        print(f"note: no latch current at the corner: {error}")
+    figures |= stage.figures(points)
+    figures["cross_current_ua"] = points[measure.MID].cross_current * 1e6
+
+    # Poles in the right half-plane: real where a level latches, pairs where a loop rings
+    rising = [pole for point in points for pole in point.unstable()]
+    figures["unstable_levels"] = sum(bool(point.unstable()) for point in points)
+    figures["rising_pair_mhz"] = max((abs(pole.imag) / 1e6 for pole in rising if pole.imag > 0), default=0.0)
+
+    # The paper's per-side form, which holds at mid-output only
     middle = points[measure.MID].stage()
-    crossing, margin = points[measure.MID].crossing()
     figures |= {
-        "latch_current_ua": stage.latch_current(sizes, conditions) * 1e6,
-        "cross_current_ua": points[measure.MID].cross_current * 1e6,
-        "gain_mid_db": math.copysign(20 * math.log10(abs(points[measure.MID].gain())), points[measure.MID].rout()),
-        "gain_swing_db": min(math.copysign(20 * math.log10(abs(point.gain())), point.rout()) for point in points),
-        "rout_min_mohm": stage.least_rout(points) / 1e6,
-        "ugf_mhz": crossing / 1e6,
-        "phase_margin_deg": margin,
-        "formula_ugf_mhz": middle.unity_gain / 1e6,
-        "formula_phase_margin_deg": middle.phase_margin,
-        "pole_x_mhz": min(middle.p.pole_x, middle.n.pole_x) / 1e6,
         "d_mid_us": middle.p.d * 1e6,
         "g_load_mid_us": middle.p.g_load * 1e6,
         "g_top_mid_us": middle.p.g_top * 1e6,
         "share_mid": middle.p.share,
         "ratio_mid": middle.p.ratio,
+        "pole_x_mid_mhz": middle.p.pole_x / 1e6,
     }
-    for index, point in enumerate(points, 1):
-        figures[f"gain_db_L{index}"] = math.copysign(20 * math.log10(abs(point.gain())), point.rout())
-    for index, point in enumerate(points, 1):
-        figures[f"rout_mohm_L{index}"] = point.rout() / 1e6
-    for index, point in enumerate(points, 1):
-        figures[f"formula_rout_mohm_L{index}"] = point.stage().rout / 1e6
-    for index, point in enumerate(points, 1):
-        figures[f"cm_mv_L{index}"] = point.output_cm * 1e3
-    for index, point in enumerate(points, 1):
-        figures[f"vx_mv_L{index}"] = point.voltages["xp"] * 1e3
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
 

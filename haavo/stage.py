@@ -10,10 +10,17 @@ import numpy as np
 from haavo import circuit, measure, model, tables, trim
 
 GMIN        = 1e-12
+FLOOR       = 1e-18
+FREQUENCIES = np.logspace(0, 10, 201)
 STEP_LIMIT  = 0.1
 TOLERANCE   = 1e-9
 ITERATIONS  = 200
 CROSS_NODE  = "ccs"
+
+# An off device a little below VGS 0 V is taken at 0 V, where it must carry
+# almost nothing, since the tables start there
+OFF_MARGIN  = 0.05
+OFF_CURRENT = 1e-9
 
 # Starting voltages, as fractions of the supply, for the nodes of the amplifier
 START = {
@@ -64,8 +71,9 @@ class Element:
 # ------------------------------------------------------------------------------
 def elements(design, code, vdd, cross_current=None):
     """Devices of the amplifier, parallel ones merged. The trim pins are fixed,
-    so the logic is left out and each trimb node is held at its level. With
-    cross_current the DAC is replaced by that current into the cross pair."""
+    so the logic is left out and each trimb node is held at its level. Off bits
+    stay in, because their switches leak into ccs when hot. With cross_current
+    the DAC is replaced by that current into the cross pair."""
     bits = measure.bits(code)
     fixed = {"vdd": vdd, "vss": 0.0}
     fixed |= {f"trimb{bit}": 0.0 if value else vdd for bit, value in enumerate(bits)}
@@ -74,10 +82,6 @@ def elements(design, code, vdd, cross_current=None):
         if device.group == "logic":
             continue
         if cross_current is not None and device.group in ("dac", "dac_switch") and device.name != "dac_diode":
-            continue
-        if device.group == "dac_switch" and not bits[int(device.name[-1])]:
-            continue
-        if device.group == "dac" and device.name.startswith("dac_bit") and not bits[int(device.name[7])]:
             continue
         geometry = tables.Geometry(device.kind, device.finger_w, device.l)
         key = (geometry, device.d, device.g, device.s, device.b)
@@ -105,13 +109,16 @@ def _bias(table, element, voltages, strict):
         vgs = min(max(vgs, 0.0), tables.VGS[-1])
         vds = min(vds, tables.VDS[-1])
         vsb = min(max(vsb, 0.0), tables.VSB[-1])
-    else:
-        # An off device may sit a little below zero VGS, where it carries no current
-        vgs = max(vgs, 0.0) if vgs > -0.05 else vgs
+    clamped = strict and -OFF_MARGIN < vgs < 0
+    if clamped:
+        vgs = 0.0
     try:
         values = table.point(element.geometry, vgs, vds, vsb, element.fingers)
     except tables.TableError as error:
         raise StageError(f"device {element.names[0]}: {error}") from None
+    if clamped and values["id"] > OFF_CURRENT:
+        raise StageError(f"device {element.names[0]} sits below the tables' VGS of 0 V and still carries "
+                         f"{values['id'] * 1e9:.3g} nA there")
     current = sign * values["id"]
     gm, gds, gmb = values["gm"], values["gds"], values["gmb"]
     slopes = {"d": gds, "g": gm, "s": -(gm + gds + gmb), "b": gmb}
@@ -138,6 +145,7 @@ class OperatingPoint:
     matrix: np.ndarray
     drive: np.ndarray
     cross_current: float
+    currents: list
 
     def element(self, name):
         """The merged element that holds a device, by its name or the start of it."""
@@ -164,10 +172,11 @@ class OperatingPoint:
         change = np.linalg.solve(self.matrix, -self.drive)
         return change[self.nodes.index("outp")] - change[self.nodes.index("outn")]
 
-    def response(self, frequencies):
-        """Open-loop differential gain over frequency, with each device's charge
-        matrix from the tables and the bench's loads. Bulks are AC ground, so
-        only the drain, gate and source rows and columns are placed."""
+    def charges(self):
+        """Capacitance matrix of the free nodes from each device's charge matrix
+        and the bench's loads, and its coupling to the differential input.
+        Bulks are AC ground, so only the drain, gate and source rows and
+        columns are placed."""
         capacitance = np.zeros_like(self.matrix)
         feed = np.zeros(len(self.nodes))
         index = {node: number for number, node in enumerate(self.nodes)}
@@ -185,18 +194,41 @@ class OperatingPoint:
                         feed[index[first]] += value * share[second]
         for node in ("outp", "outn"):
             capacitance[index[node], index[node]] += self.conditions.load
+        return capacitance, feed
 
+    def response(self, frequencies):
+        """Open-loop differential gain over frequency."""
+        capacitance, feed = self.charges()
         found = []
         for frequency in frequencies:
             omega = 2j * np.pi * frequency
             change = np.linalg.solve(self.matrix + omega * capacitance, -(self.drive + omega * feed))
-            found.append(change[index["outp"]] - change[index["outn"]])
+            found.append(change[self.nodes.index("outp")] - change[self.nodes.index("outn")])
         return np.array(found)
+
+    def poles(self):
+        """Natural frequencies of the stage with its inputs held, in Hz. A node
+        without capacitance gets 1 aF, which only adds a far pole."""
+        capacitance, _ = self.charges()
+        capacitance = capacitance + np.eye(len(self.nodes)) * FLOOR
+        return np.linalg.eigvals(-np.linalg.solve(capacitance, self.matrix)) / (2 * np.pi)
+
+    def unstable(self):
+        """Poles in the right half-plane: real ones where the stage latches, and
+        complex pairs where a loop rings up, each pair counted by its upper half."""
+        return [pole for pole in self.poles() if pole.real > 0 and pole.imag >= 0]
+
+    @property
+    def supply(self):
+        """Current drawn from vdd."""
+        total = 0.0
+        for element, current in zip(self.elements, self.currents):
+            total += current * ((element.d == "vdd") - (element.s == "vdd"))
+        return total
 
     def crossing(self):
         """Unity-gain frequency and phase margin of the open-loop response, as the bench finds them."""
-        frequencies = np.logspace(0, 10, 201)
-        return measure.unity_gain(frequencies, self.response(frequencies)) or (math.nan, math.nan)
+        return measure.unity_gain(FREQUENCIES, self.response(FREQUENCIES)) or (math.nan, math.nan)
 
     @property
     def output_cm(self):
@@ -260,10 +292,11 @@ def solve(design, conditions, code, outp, cross_current=None, start=None, folder
         voltages["inn"] = conditions.input_cm - vid / 2
         residual = np.zeros(size)
         jacobian = np.zeros((size, size))
-        found = []
+        found, currents = [], []
         for part in parts:
             current, slopes, values = _bias(table, part, voltages, strict)
             found.append(values)
+            currents.append(current)
             for node, flow in ((part.d, current), (part.s, -current)):
                 if node not in index:
                     continue
@@ -286,10 +319,10 @@ def solve(design, conditions, code, outp, cross_current=None, start=None, folder
         residual[-1] = voltages["outp"] - voltages["outn"] - target
         jacobian[-1, index["outp"]] = 1.0
         jacobian[-1, index["outn"]] = -1.0
-        return residual, jacobian, voltages, found
+        return residual, jacobian, voltages, found, currents
 
     for _ in range(ITERATIONS):
-        residual, jacobian, voltages, found = evaluate(unknowns)
+        residual, jacobian, voltages, found, _ = evaluate(unknowns)
         try:
             step = np.linalg.solve(jacobian, -residual)
         except np.linalg.LinAlgError:
@@ -304,12 +337,12 @@ def solve(design, conditions, code, outp, cross_current=None, start=None, folder
         raise StageError(f"no operating point at code {code}, output {outp:g} V after {ITERATIONS} steps "
                          f"({conditions.corner}, {conditions.temp:g} C, {vdd:g} V)")
 
-    residual, jacobian, voltages, found = evaluate(unknowns, strict=True)
+    residual, jacobian, voltages, found, currents = evaluate(unknowns, strict=True)
     if np.max(np.abs(residual[:-1])) > 1e-12:
         raise StageError(f"operating point at code {code}, output {outp:g} V leaves {np.max(np.abs(residual)):.3g} A")
     cross = sum(sign_current for sign_current in _cross_currents(parts, found))
     return OperatingPoint(conditions, code, outp, voltages, unknowns[-1], parts, found, free,
-                          jacobian[:-1, :-1], jacobian[:-1, -1], cross)
+                          jacobian[:-1, :-1], jacobian[:-1, -1], cross, currents)
 
 
 def _cross_currents(parts, found):
@@ -333,6 +366,14 @@ def levels(design, conditions, code, cross_current=None, folder=tables.FOLDER):
 
 def least_rout(points):
     return min(point.rout() for point in points)
+
+
+def figures(points):
+    """The trim bench's figures, with its signs and checks, from the model's levels."""
+    levels = [measure.Level(point.outp, point.rout(), point.voltages["outp"], point.voltages["outn"], point.vid,
+                            point.supply, complex(point.gain(), 0.0)) for point in points]
+    response = points[measure.MID].response(FREQUENCIES)
+    return measure.figures(levels, (FREQUENCIES, response))
 
 
 def bisect(latches, low, high, tolerance):

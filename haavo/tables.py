@@ -38,7 +38,7 @@ VGS_STEP = 0.025
 VGS = np.round(np.arange(0.0, 1.3 + 1e-9, VGS_STEP), 6)
 VDS_RANGES = ((0.0, 0.19, 0.01), (0.2, 1.3, 0.025))
 VDS = np.round(np.concatenate([np.arange(low, high + 1e-9, step) for low, high, step in VDS_RANGES]), 6)
-VSB = np.round(np.arange(0.0, 0.8 + 1e-9, 0.1), 6)
+VSB = np.round(np.arange(0.0, 1.0 + 1e-9, 0.1), 6)
 AXES = ("vsb", "vds", "vgs")
 
 

@@ -28,7 +28,7 @@ VX          = 0.1065
 TAIL        = 8e-6
 TEMP        = 27.0
 RATIO_LIMIT = 0.01
-CROSS_LIMIT = 0.02
+CROSS_LIMIT = 0.005
 
 
 @pytest.fixture(scope="module")

@@ -107,10 +107,19 @@ def haavo(*words):
 def test_model_command_prints_the_figures(points):
     done = haavo("model", "--process", "tt", "--temp", "27", "--vdd", "1.2", "--code", str(CODE))
     assert done.returncode == 0, done.stderr
-    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert int(printed["code"]) == CODE
     assert float(printed["gain_mid_db"]) == pytest.approx(20 * math.log10(points[measure.MID].gain()), abs=1e-3)
     assert float(printed["rout_min_mohm"]) == pytest.approx(points[0].rout() / 1e6, rel=1e-4)
+
+
+def test_model_command_reports_a_corner_beyond_the_dac():
+    done = haavo("model", "--process", "ss", "--temp", "-40", "--vdd", "1.14", "--code", "10")
+    assert done.returncode == 0, done.stderr
+    assert "note: no latch current at the corner" in done.stdout
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(printed["rout_mohm_L4"]) < 0
+    assert float(printed["gain_mid_db"]) < 0 and float(printed["ugf_mhz"]) < 0
 
 
 @pytest.mark.parametrize("words, message", [
@@ -122,6 +131,48 @@ def test_model_command_fails_clearly(words, message):
     done = haavo("model", *words)
     assert done.returncode == 2
     assert message in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Poles, supply and the bench's figures
+# ------------------------------------------------------------------------------
+def test_stable_stage_has_no_rising_pole(points):
+    assert all(not point.unstable() for point in points)
+
+
+def test_common_mode_loop_rings_up_when_cold(sizes):
+    point = stage.solve(sizes, stage.Conditions("ff", -40.0, 1.26), 40, 0.6)
+    assert point.rout() > 0
+    pairs = [pole for pole in point.unstable() if pole.imag > 0]
+    assert len(pairs) == 1 and 5e6 < pairs[0].imag < 20e6, point.unstable()
+
+
+def test_latched_level_has_a_real_rising_pole(sizes):
+    point = stage.solve(sizes, stage.Conditions("ff", -40.0, 1.26), 52, 0.6)
+    assert point.rout() < 0
+    assert any(abs(pole.imag) < 1.0 for pole in point.unstable())
+
+
+def test_supply_follows_the_schematic(schematic, points):
+    for simulated, modelled in zip(schematic, points):
+        assert modelled.supply == pytest.approx(simulated.supply, rel=0.01), (modelled.supply, simulated.supply)
+
+
+def test_figures_sign_a_latched_run(sizes):
+    figures = stage.figures(stage.levels(sizes, stage.Conditions("ff", -40.0, 1.26), 52))
+    assert figures["latched_levels"] == 5
+    assert figures["gain_swing_db"] < 0 and figures["ugf_mhz"] < 0
+
+
+def test_off_device_below_the_tables_must_carry_nothing():
+    table = tables.load("tt", 27.0)
+    voltages = {"d": 1.2, "g": -0.03, "s": 0.0, "b": 0.0}
+    quiet = stage.Element(tables.Geometry("nmos", 2.0, 2.0), 1, "d", "g", "s", "b", ["quiet"])
+    current, _, _ = stage._bias(table, quiet, voltages, strict=True)
+    assert 0 <= current < stage.OFF_CURRENT
+    loud = stage.Element(tables.Geometry("nmos", 0.5, 0.13), 2000, "d", "g", "s", "b", ["loud"])
+    with pytest.raises(stage.StageError, match="loud sits below"):
+        stage._bias(table, loud, voltages, strict=True)
 
 
 # ------------------------------------------------------------------------------
@@ -161,4 +212,4 @@ def test_code_out_of_range_fails(sizes):
 
 def test_supply_beyond_the_tables_fails(sizes):
     with pytest.raises(stage.StageError, match="outside the table"):
-        stage.solve(sizes, stage.Conditions("tt", 27.0, 1.5), CODE, 0.6)
+        stage.solve(sizes, stage.Conditions("tt", 27.0, 2.0), CODE, 0.6)
