@@ -228,8 +228,8 @@ The loop's sign, its start-up from outputs at either rail, its dependence on
 vocm from 0.45 to 0.75 V and the absence of DC current from the outputs held in
 the same review.
 
-4. Review of the stage model
-----------------------------
+4. Cases of the stage model
+---------------------------
 
 The tables and the stage model were compared with the schematic at tt, ss_hot
 and ff_cold (doc/reports/model.rst). The cases found while building them are
@@ -250,9 +250,10 @@ listed in the following table.
        (-37.6 Mohm against +23.7 Mohm simulated), because the two devices
        carry unequal currents there and their common source moves.
      - moderate
-     - Each side takes twice the series gm of the two devices, and the
-       model's figures come from a solve of the whole stage from the tables,
-       with the per-side values printed beside them.
+     - The model's figures come from a solve of the whole stage from the
+       tables. The per-side form takes twice the series gm of the two
+       devices, which is exact only while the X nodes swing in antiphase, so
+       it is printed at mid-output only.
      - tests/test_stage.py: output resistance and gain at the 0.3 V and
        mid levels against the trim bench at tt; tests/test_model.py: series
        gm in both orders.
@@ -280,3 +281,78 @@ listed in the following table.
      - The tables are swept to VSB 0.8 V. A bias outside the tables fails
        the model with the device's name.
      - tests/test_stage.py: a supply of 1.5 V fails with "outside the table".
+
+5. Review of the stage model
+----------------------------
+
+The model replaces the per-side form of the plan with a solve of the whole
+stage, so it was reviewed by a reviewer with no part in it. The review ran 162
+solves over the three processes, -40 to 125 C, 1.14 to 1.26 V, codes 0 and 63
+and three output levels, with 40 starts each at seven of them, and compared
+five of them with the trim bench. Every solve converged, no second solution
+was found, and the output resistance agreed within 0.1 to 4 %. The findings are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 24
+     - The common-mode loop has a pair of poles in the right half-plane at
+       -40 C at mid-output, the resting state: at ff, 1.26 V, code 40 the
+       model puts it at +177 kHz and 11.7 MHz, and the schematic rings up at
+       11.3 MHz from a 20 nA kick, from 0.46 to 5.2 mV in 6 us, while its
+       differential output resistance is +36 Mohm. Neither the latch rule
+       nor the trim bench sees it.
+     - serious
+     - Open in the design, as case 16, and the row common_mode_phase_margin
+       stands in signoff/pending. The model now reports every pole in the
+       right half-plane at each level (unstable_levels, rising_pair_mhz of
+       ``haavo model``). It places the pair about six times less damped than
+       the schematic at tt.
+     - tests/test_stage.py: the pair at ff, -40 C, 1.26 V, code 40, and none
+       at tt, code 29.
+   * - 25
+     - ``haavo model`` printed nothing where code 0 already latches at the
+       corner (ss, -40 C, 1.14 V), because the latch current had no bracket.
+     - moderate
+     - The latch current is printed as a note where it falls outside the
+       DAC's range, and the figures at the code still follow.
+     - tests/test_stage.py, at ss, -40 C, 1.14 V, code 10.
+   * - 26
+     - The off DAC bits were left out, with their switches' leakage: 9 nA a
+       bit into ccs at ff, 125 C, 1.26 V, so 0.44 LSB at code 0.
+     - minor
+     - The off bits stay in the solve; the output resistance at ff, 125 C,
+       code 0 then agrees with the bench within 0.1 % (was 0.6 %).
+     - Review run at ff, 125 C, 1.26 V, code 0.
+   * - 27
+     - The model printed a crossing and gains of its own sign at ff_cold,
+       code 52, where the bench fails them because the mid level latches.
+     - minor
+     - The model's levels pass through the bench's own figure code
+       (haavo/measure.py).
+     - tests/test_stage.py: a latched run at ff_cold gives negative figures.
+   * - 28
+     - The cross pair's VBS reaches 0.75 V at ff, 125 C, 1.26 V, code 0,
+       within 51 mV of the tables' edge.
+     - minor
+     - The tables are swept to VSB 1.0 V.
+     - tests/test_tables.py: the built tables hold the grid.
+   * - 29
+     - An off device between -50 mV and 0 V of VGS is taken at 0 V, which
+       would overstate its current where that is not negligible.
+     - minor
+     - The final pass fails where such a device carries more than 1 nA at
+       0 V. It never acts in the first cut (lowest VGS 0.14 V).
+     - tests/test_stage.py: a wide short device at -30 mV fails.
+
+A mismatch sample cannot be taken by the model yet: parallel devices are merged,
+so each instance cannot carry its own shift, and the sample's operating point
+is not read. That is the prediction step's work (project:trim:prediction in
+signoff/pending).

@@ -41,7 +41,7 @@ listed in the following table.
      - 0 to 0.19 V, then 0.2 to 1.3 V
      - 10 mV, then 25 mV
    * - VSB
-     - 0 to 0.8 V
+     - 0 to 1.0 V
      - 0.1 V
    * - Temperature
      - 27, -40 and 125 C
@@ -86,9 +86,9 @@ on ID, gm, gds and gmb was 0.107 %
 (``python3 -m pytest -s tests/test_tables.py -k random_biases``).
 
 The time to build all tables was measured with ``taskset -c 0,1`` on this
-machine, in a clean folder: 72 s of wall time (116 s of CPU) for the three
-corners, against the CI budget of 3 minutes on two cores. The tables take
-290 MB and are built in CI, never committed.
+machine, in a clean folder, by ``tables.build(folder=...)``: 85 s of wall time
+(132 s of CPU) for the three corners, against the CI budget of 3 minutes on two
+cores. The tables take 425 MB and are built in CI, never committed.
 
 3. Model
 --------
@@ -107,19 +107,26 @@ The cross-coupled pair presents minus gm of one device on each side when both
 devices carry equal currents. A simulated pair driven in antiphase gave
 -67.80 uS at 8 uA, against -67.80 uS from the tables (gm plus the device's own
 gds). Where the currents differ, as at every output level but the middle, the
-common source node moves with the signal, and each side sees twice the series
-combination of the two gm (2 gm1 gm2 / (gm1 + gm2)). The first form, with each
+common source node moves with the signal, and the pair acts as a conductance
+of minus the series combination of the two gm between X+ and X-. Each side
+then sees twice that series gm only while the two X nodes swing in antiphase
+with equal amplitude, which holds at mid-output. The first form, with each
 side's own gm, gave a negative output resistance at the 0.4/0.8 V level at tt
 (-37.6 Mohm, against +23.7 Mohm simulated).
 
-The operating point is solved from the tables for the whole netlist of the
-design file, with the trim logic replaced by its levels, the output levels held
-by the differential input as the bench's servo holds them, and the common-mode
-loop closed. The output resistance and the gain at DC come from the same
-conductance matrix, and the open-loop response from it with each device's
-charge matrix and the 1 pF loads. The latch current is the cross-pair current,
-from an ideal source in place of the DAC, at which the least output resistance
-over the seven levels reaches zero.
+The model's figures therefore come from the whole stage. Its operating point
+is solved from the tables for the whole netlist of the design file, with the
+trim logic replaced by its levels, the output levels held by the differential
+input as the bench's servo holds them, and the common-mode loop closed. The
+output resistance, the gain and the supply current at DC come from that point
+and its conductance matrix, and the open-loop response and the poles from the
+same matrix with each device's charge matrix and the 1 pF loads. The levels
+pass through the bench's own figure code, so a latched or unheld level signs
+the figures as the bench does. A pole in the right half-plane is reported at
+each level: a real one where the level latches, a complex pair where a loop
+rings up. The latch current is the cross-pair current, from an ideal source in
+place of the DAC, at which the least output resistance over the seven levels
+reaches zero, and the latch code is found by the trim step's own search.
 
 4. Study of the first cut
 -------------------------
@@ -130,11 +137,11 @@ design file, at tt (27 C, 1.2 V), ss_hot (125 C, 1.14 V) and ff_cold (-40 C,
 both are measured at the schematic's trimmed code. The schematic's latch
 current is found by bisection on a copy of the netlist whose DAC is replaced by
 a current from vdd into ccs. Every figure below comes from the following run,
-which took 3 min 21 s on one core::
+which took 3 min 20 s on one core::
 
-    python3 benches/model_study.py --dir /tmp/study
+    python3 benches/model_study.py --dir /tmp/study2
 
-It was run on main at 4dfe0c6 with the tables of Section 2.
+It was run on main at 6b488eb with the tables of Section 2.
 
 4.1 Latch code and latch current
 ................................
@@ -154,8 +161,8 @@ listed in the following table.
    * - tt
      - 32
      - 32
-     - 8.036 / 8.038 uA
-     - 8.036 / 8.038 uA
+     - 8.036 / 8.037 uA
+     - 8.036 / 8.037 uA
    * - ss_hot
      - 13
      - 13
@@ -203,22 +210,22 @@ The figures at tt, code 29, are as follows.
      - 61.58
      - 63.74
      - 23.66
-     - 23.63
+     - 23.64
      - 29.61
    * - 0.5 V
      - 67.35
      - 67.33
      - 69.18
      - 45.66
-     - 45.57
-     - 55.77
+     - 45.58
+     - 55.78
    * - 0.6 V
      - 70.29
-     - 70.26
-     - 70.26
+     - 70.27
+     - 70.27
      - 63.93
-     - 63.75
-     - 63.75
+     - 63.76
+     - 63.76
 
 The figures at ss_hot, code 10, are as follows.
 
@@ -242,21 +249,21 @@ The figures at ss_hot, code 10, are as follows.
    * - 0.4 V
      - 47.30
      - 47.31
-     - 47.41
+     - 47.42
      - 6.53
      - 6.54
      - 6.58
    * - 0.5 V
      - 48.84
      - 48.84
-     - 48.91
+     - 48.92
      - 7.77
      - 7.77
      - 7.82
    * - 0.6 V
      - 49.28
-     - 49.28
-     - 49.28
+     - 49.29
+     - 49.29
      - 8.16
      - 8.17
      - 8.17
@@ -280,14 +287,14 @@ The figures at ff_cold, code 52, are as follows. The stage latches from 0.4 to
      - 56.79
      - 55.88
      - 55.97
-     - -8.11
+     - -8.10
    * - 0.4 V
      - 68.51
      - 68.51
      - 76.38
      - -40.16
      - -40.16
-     - -103.52
+     - -103.49
    * - 0.5 V
      - 63.00
      - 63.01
@@ -343,9 +350,7 @@ The per-side form agrees at mid-output, where the two sides are mirror images,
 and departs at the other levels by up to 25 % in output resistance at tt and
 by a sign at ff_cold. Off the middle, the two X nodes do not swing in antiphase
 with equal amplitude, and the common-mode loop responds to the unequal
-output conductances. The model's figures therefore come from the solve of the
-whole stage, and the per-side values are printed beside them for the sizing
-step's reasoning.
+output conductances. The model prints the per-side values at mid-output only.
 
 The model's unity-gain frequency is 4 % high and its phase margin 2 degrees
 high at tt and ss_hot. The tables hold no junction capacitances (the kit's
@@ -355,3 +360,10 @@ capacitance of one finger does not scale with the finger count, because the
 kit's device shares its inner diffusions. An earlier form of the model,
 with two-terminal capacitors in place of the charge matrix, gave 70.0 degrees
 at tt, 7 degrees high.
+
+The common-mode loop has a pair of poles in the right half-plane at -40 C at
+mid-output: at ff, 1.26 V and code 40 the model places it at +177 kHz and
+11.7 MHz, and the schematic rings up at 11.3 MHz after a 20 nA kick into both
+outputs (design review, case 24). The model damps the pair less than the
+schematic, about six times at tt and 27 C, where the schematic is stable with a
+Q of about 45. No row of the trim bench measures this loop yet.
