@@ -34,8 +34,9 @@ def drain_ratio(rds1, gm2, rds2):
 def cross_conductance(gm, gm_other=None):
     """Differential conductance from each X node to ground of a cross-coupled
     pair driven in antiphase: minus gm of one device. Where the two devices
-    carry unequal currents, their common source moves with the signal, so each
-    side sees the series combination of the two gm, twice over."""
+    carry unequal currents, their common source moves with the signal, and the
+    pair is minus the series gm of the two between the X nodes. Each side then
+    sees twice that only while the X nodes swing in antiphase, as at mid-output."""
     if gm_other is None:
         return -gm
     return -2 * gm * gm_other / (gm + gm_other)

@@ -154,9 +154,6 @@ class OperatingPoint:
                 return element, values
         raise StageError(f"no device {name} in the stage")
 
-    def voltage(self, node):
-        return self.voltages[node]
-
     # --------------------------------------------------------------------------
     # Small signal of the whole stage
     # --------------------------------------------------------------------------
@@ -340,15 +337,10 @@ def solve(design, conditions, code, outp, cross_current=None, start=None, folder
     residual, jacobian, voltages, found, currents = evaluate(unknowns, strict=True)
     if np.max(np.abs(residual[:-1])) > 1e-12:
         raise StageError(f"operating point at code {code}, output {outp:g} V leaves {np.max(np.abs(residual)):.3g} A")
-    cross = sum(sign_current for sign_current in _cross_currents(parts, found))
+    cross = sum(values["id"] for part, values in zip(parts, found)
+                if any(name.startswith("cross_") for name in part.names))
     return OperatingPoint(conditions, code, outp, voltages, unknowns[-1], parts, found, free,
                           jacobian[:-1, :-1], jacobian[:-1, -1], cross, currents)
-
-
-def _cross_currents(parts, found):
-    for part, values in zip(parts, found):
-        if any(name.startswith("cross_") for name in part.names):
-            yield values["id"]
 
 
 # ------------------------------------------------------------------------------
