@@ -3,7 +3,6 @@
 # Command line of the haavo tool
 # ==============================================================================
 import argparse
-import math
 import sys
 
 from haavo.design import DesignError

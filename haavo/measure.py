@@ -229,15 +229,21 @@ def simulate(text, folder, name, temp, init=None):
     return log
 
 
-def check_log(text, temp, where="ngspice log"):
+def check_log(text, temp, where="ngspice log", marker="bench done"):
+    """Fails on an ngspice error, a run that stopped before its marker, or a
+    run at other temperatures than temp (one value, or every value of a list)."""
+    temps = [temp] if isinstance(temp, (int, float)) else list(temp)
     if found := FAILURES.search(text):
         line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
         raise BenchError(f"ngspice failed ({line[:160]}); see {where}")
-    if "bench done" not in text.splitlines():
-        raise BenchError(f"ngspice stopped before the end of the bench; see {where}")
+    if marker not in text.splitlines():
+        raise BenchError(f"ngspice stopped before the end of the run; see {where}")
     used = {float(value) for value in re.findall(rf"Doing analysis at TEMP = ({NUMBER})", text)}
-    if not used or any(abs(value - temp) > 0.01 for value in used):
-        raise BenchError(f"ngspice ran at {sorted(used) or 'no temperature'} C, not {temp:g} C; see {where}")
+    missed = [value for value in temps if not any(abs(value - ran) <= 0.01 for ran in used)]
+    stray = [ran for ran in used if not any(abs(value - ran) <= 0.01 for value in temps)]
+    if not used or missed or stray:
+        wanted = ", ".join(f"{value:g}" for value in temps)
+        raise BenchError(f"ngspice ran at {sorted(used) or 'no temperature'} C, not {wanted} C; see {where}")
 
 
 # ------------------------------------------------------------------------------

@@ -247,11 +247,11 @@ def build(corners=CORNERS, design=None, folder=FOLDER, kit=measure.KIT, temps=TE
         process.wait()
         log = (run_folder / f"tables_{corner}.log").read_text(errors="replace")
         try:
-            _check_log(log, temps, run_folder / f"tables_{corner}.log")
+            measure.check_log(log, temps, run_folder / f"tables_{corner}.log", "tables done")
             if process.returncode:
                 raise TableError(f"ngspice exited with {process.returncode}; see {run_folder}")
             _assemble(run_folder, corner, shapes, temps, folder, library)
-        except TableError as error:
+        except (TableError, measure.BenchError) as error:
             failures.append(f"{corner}: {error}")
             continue
         for raw in run_folder.glob("*.raw"):
@@ -271,17 +271,6 @@ def _follow(process, run_folder, corner, total, report):
                 done += 1
                 if done % len(VSB) == 0:
                     report(f"tables {corner}: {line[9:].split(' vsb')[0].strip()} done ({done} of {total} sweeps)")
-
-
-def _check_log(text, temps, where):
-    if found := measure.FAILURES.search(text):
-        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
-        raise TableError(f"ngspice failed ({line[:160]}); see {where}")
-    if "tables done" not in text.splitlines():
-        raise TableError(f"ngspice stopped before the end of the sweeps; see {where}")
-    used = {round(float(value), 2) for value in re.findall(rf"Doing analysis at TEMP = ({measure.NUMBER})", text)}
-    if used != {round(temp, 2) for temp in temps}:
-        raise TableError(f"ngspice ran at {sorted(used)} C, not {sorted(temps)} C; see {where}")
 
 
 def _assemble(run_folder, corner, shapes, temps, folder, library):
@@ -331,10 +320,12 @@ def simulate_points(points, corner, temp, folder, kit=measure.KIT):
     done = subprocess.run(["ngspice", "-b", "points.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / "points.log").write_text(text)
-    if found := measure.FAILURES.search(text):
-        raise TableError(f"ngspice failed near {text[found.start():found.start() + 120]!r}; see {folder}")
-    if done.returncode or "points done" not in text.splitlines():
-        raise TableError(f"ngspice did not finish the operating points; see {folder}")
+    try:
+        measure.check_log(text, temp, folder / "points.log", "points done")
+    except measure.BenchError as error:
+        raise TableError(str(error)) from None
+    if done.returncode:
+        raise TableError(f"ngspice exited with {done.returncode}; see {folder}")
     printed = {match[1].lower(): float(match[2])
                for match in re.finditer(rf"(?m)^\s*(@\S+)\s*=\s*({measure.NUMBER})\s*$", text)}
     found = []

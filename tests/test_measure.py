@@ -137,6 +137,27 @@ def test_log_at_another_temperature_fails():
     measure.check_log(text, 125.0)
 
 
+@pytest.mark.parametrize("ran, reason", [
+    ((27, -40, 125), None),
+    ((125, -40, 27), None),
+    ((27, -40), "not 27, -40, 125"),
+    ((27, -40, 125, 85), "not 27, -40, 125"),
+])
+def test_table_log_needs_every_temperature(ran, reason):
+    text = "".join(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000\n" for temp in ran) + "tables done\n"
+    if reason is None:
+        measure.check_log(text, (27.0, -40.0, 125.0), marker="tables done")
+    else:
+        with pytest.raises(BenchError, match=reason):
+            measure.check_log(text, (27.0, -40.0, 125.0), marker="tables done")
+
+
+def test_table_log_needs_its_own_marker():
+    text = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nbench done\n"
+    with pytest.raises(BenchError, match="stopped"):
+        measure.check_log(text, (27.0,), marker="tables done")
+
+
 # ------------------------------------------------------------------------------
 # Response files
 # ------------------------------------------------------------------------------
