@@ -26,8 +26,13 @@ STEP       = 20e-9
 BAND       = 0.01
 RAIL_SHARE = 0.8
 
+# The transient runs on the sparse solver: with KLU it stopped within the first
+# femtoseconds on the extracted netlist (timestep too small at ibias) at tt and
+# ff_cold.
+SOLVERS = (measure.SPARSE, ".option reltol=1e-5")
 
-def deck(models, netlist, code, cell="amplifier", wave="recovery.wave", solver=measure.PLAIN):
+
+def deck(models, netlist, code, cell="amplifier", wave="recovery.wave", solver=measure.SPARSE):
     conditions = [
         solver,
         f".temp {models.temp:g}",
@@ -120,7 +125,7 @@ def main(argv=None):
         code, figures, notes = bench.trimmed_code(args, models, netlist, folder, init)
         name = f"recovery_code{code:02d}_{models.temp:g}C_{models.vdd:g}V"
         log = measure.simulate_with(lambda solver: deck(models, netlist, code, args.cell, f"{name}.wave", solver), folder,
-                                     name, models.temp, init)
+                                     name, models.temp, init, SOLVERS)
         held_op = measure._number(_printed(log, "held_vod"), "held_vod")
         found, more = recovery_figures(*read_wave(Path(folder) / f"{name}.wave"), held_op, models.vdd)
         figures |= found

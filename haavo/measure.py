@@ -35,14 +35,17 @@ TRIM_TEMP   = 27.0
 TRIM_VDD    = 1.2
 
 # Solvers, tried in turn. Source stepping alone finds the operating point three
-# times faster than gmin stepping in this bench. KLU is not used: on an
-# extracted netlist its source stepping failed and ngspice then fell back to a
-# transient operating point that ran for minutes. On the sized stage the default
-# source stepping failed on one extracted mismatch sample near its latch code
-# (tt, seed 1, code 33), and the transient operating point then ran for 17
-# minutes, so the steps are set to 100.
-PLAIN = ".option reltol=1e-5 gminsteps=0 noopiter srcsteps=100"
-SOLVERS = (PLAIN, ".option reltol=1e-5")
+# times faster than gmin stepping in this bench, and KLU makes each step about
+# five times faster again on the extracted netlist (a trim measurement at tt,
+# seed 1: 50 s against 272 s, every printed figure within 1e-5). KLU has failed
+# the source stepping of some extracted decks with a singular matrix, so the
+# sparse solver stands behind it. On the sized stage the default source stepping
+# failed on one extracted mismatch sample near its latch code (tt, seed 1, code
+# 33), and the transient operating point then ran for 17 minutes, so the steps
+# are set to 100.
+SPARSE = ".option reltol=1e-5 gminsteps=0 noopiter srcsteps=100"
+PLAIN = SPARSE + " klu"
+SOLVERS = (PLAIN, SPARSE, ".option reltol=1e-5")
 
 PORTS = set(circuit.PORTS)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
