@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from haavo import ROOT, bench, measure  # noqa: E402
+from haavo import ROOT, bench, design, measure, predict, stage, tables  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "recovery.sp"
 
@@ -28,8 +28,25 @@ RAIL_SHARE = 0.8
 
 # The transient runs on the sparse solver: with KLU it stopped within the first
 # femtoseconds on the extracted netlist (timestep too small at ibias) at tt and
-# ff_cold.
+# ff_cold. The first solver starts Newton from the model's operating point at
+# the held output, because at ff_cold source stepping failed and ngspice's
+# transient operating point then ran for minutes; from the model's nodes the
+# operating point took 10 s there, to the same output within 1e-7.
+GUESSED = ".option reltol=1e-5 gminsteps=0 srcsteps=100"
 SOLVERS = (measure.SPARSE, ".option reltol=1e-5")
+
+
+def solvers(models, netlist, code, cell="amplifier"):
+    """The bench's solvers, behind one that starts from the model's nodes, where
+    the model has an operating point at the held output."""
+    try:
+        process, _ = predict.process_of(models)
+        conditions = stage.Conditions(process, models.temp, models.vdd)
+        held = measure.VOCM + HELD_IN / BETA / 2
+        lines = predict.nodesets(design.sized(), process, netlist, cell, conditions, code, held)
+    except (predict.PredictError, stage.StageError, tables.TableError, design.DesignError):
+        return SOLVERS
+    return ("\n".join([GUESSED, *lines]), *SOLVERS)
 
 
 def deck(models, netlist, code, cell="amplifier", wave="recovery.wave", solver=measure.SPARSE):
@@ -125,7 +142,7 @@ def main(argv=None):
         code, figures, notes = bench.trimmed_code(args, models, netlist, folder, init)
         name = f"recovery_code{code:02d}_{models.temp:g}C_{models.vdd:g}V"
         log = measure.simulate_with(lambda solver: deck(models, netlist, code, args.cell, f"{name}.wave", solver), folder,
-                                     name, models.temp, init, SOLVERS)
+                                     name, models.temp, init, solvers(models, netlist, code, args.cell))
         held_op = measure._number(_printed(log, "held_vod"), "held_vod")
         found, more = recovery_figures(*read_wave(Path(folder) / f"{name}.wave"), held_op, models.vdd)
         figures |= found

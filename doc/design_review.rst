@@ -676,3 +676,104 @@ following table.
      - Fixed in the test: one process and one thread, and a log that shows a
        traceback fails. One thread took 38 s on one core.
      - tests/test_primitives.py, in every CI run.
+
+11. Compensation of the common-mode loop
+----------------------------------------
+
+The common-mode loop is compensated by a MIM capacitor from each output to
+cmfb (doc/reports/sizing.rst, Section 1). The change was reviewed by a
+reviewer with no part in it, with runs on the schematic and on the extracted
+netlist of a sign-off run at tt (code 28), ss_hot (code 25) and ff_cold
+(code 30). The review broke the loop a second time at the gates of the four
+sense devices, stepped a common-mode current of 1 uA a side into the outputs,
+and extracted the layout with and without the MIMs. Its findings and the
+cases of the change are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 53
+     - The stage model put each Miller capacitor from its output to ground.
+       That is exact for the differential response, but the model's
+       common-mode poles then lost the Miller action (a damping of 0.47
+       against 0.88 at tt), and those poles reach poles_mhz of the design
+       file.
+     - moderate
+     - Fixed: each capacitor is stamped between its output and cmfb in the
+       model's capacitance matrix. The per-side form keeps it to AC ground,
+       where the differential signal leaves cmfb still.
+     - tests/test_stage.py: the stamp between the output and cmfb.
+   * - 54
+     - The capacitor is a second path from cmfb to the outputs, so the
+       margin depends on where the loop is broken: a break at the sense
+       gates read 69.0, 74.1 and 63.7 degrees against 78.0, 88.0 and 68.7 at
+       the load gates (schematic, tt, ss_hot, ff_cold). The inner loop
+       through the capacitor and the sense devices is positive feedback.
+     - minor
+     - None: both breaks are above 45 degrees. The inner loop's gain is at
+       most 0.18, so it is stable on its own, and a common-mode current step
+       overshoots 0.2 to 0.3 % (25 % without the capacitor), which fits a
+       damping near 0.9.
+     - Review runs on the schematic at the three corners.
+   * - 55
+     - The capacitors load the outputs: the unity-gain frequency falls to
+       5.69 MHz at ss_hot after extraction (5.50 MHz with cap_wcs) against
+       at least 5, the slew rate to about 0.87 V/us, and the recovery at tt
+       to 1.19 us.
+     - minor
+     - None: every figure is inside its limit, and the differential phase
+       margin rises to 61.2 and 65.3 degrees at tt and ss_hot.
+     - Sign-off run of the specification; crossings of
+       doc/reports/benches.rst, Section 6.
+   * - 56
+     - The MIMs spread by 10 % (cap_bcs, cap_wcs), and the sign-off corners
+       load typical capacitors only.
+     - minor
+     - The crossings run cap_bcs at ff_cold and cap_wcs at ss_hot outside CI.
+     - doc/reports/benches.rst, Section 6.
+   * - 57
+     - The Metal5 sheet on cmfb runs over the Metal4 trunks of other nets.
+     - minor
+     - None: cmfb gains 74 fF of parasitics against 1.33 pF of Miller
+       capacitance, each output about 10 fF, and xp and xn under 2 fF.
+       cmfb-to-output coupling is 14.6 and 8.1 fF, as unequal as before the
+       MIMs, from the trunk routing.
+     - Review extraction with and without the MIMs.
+   * - 58
+     - A MIM larger than 5625 um2 (MIM.g) or smaller than 1.3 um2 (MIM.f)
+       would be drawn without complaint.
+     - minor
+     - Fixed: the design file reader and the MIM primitive refuse both.
+     - tests/test_design.py and tests/test_primitives.py.
+   * - 59
+     - The prediction read every instance of the extracted netlist as a
+       transistor, so the MIMs stopped every sample of the trim and latch
+       benches ("instance X73 is not a low-voltage transistor").
+     - serious
+     - Fixed: a kit capacitor of two nodes is passed over, and any other
+       instance still fails.
+     - tests/test_predict.py: MIM passed over, others refused.
+   * - 60
+     - KLU stopped the recovery transient within femtoseconds on the
+       extracted netlist (timestep too small at ibias), and failed the
+       source stepping of some decks with a singular matrix.
+     - moderate
+     - The transients run on the sparse solver. Every other deck tries KLU
+       first, with the sparse solver behind it, which costs a second run only
+       where KLU fails. KLU gave the same figures within 1e-5 on the
+       extracted trim deck, five times faster.
+     - Runs of doc/reports/benches.rst, Section 7.
+   * - 61
+     - A common-mode step settles to 2 % only after 2.1 to 2.3 us at every
+       corner, with or without the capacitor, which points to a slow
+       pole-zero doublet, probably in the replica's path to the DAC.
+     - minor
+     - Open: no row limits it. The supply ramp settles inside the band.
+     - Review run of a common-mode current step.
+

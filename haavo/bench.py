@@ -24,6 +24,8 @@ def arguments(description):
     parser.add_argument("--temp", type=float, help="temperature of the measurement, C")
     parser.add_argument("--vdd", type=float, help="supply of the measurement, V")
     parser.add_argument("--seed", type=int, help="mismatch sample, 1 or more")
+    parser.add_argument("--capacitors", default="typ", choices=measure.CAPACITOR_CORNERS,
+                        help="corner of the MIM capacitors, for the crossings")
     parser.add_argument("--dir", help="folder for decks and logs")
     parser.add_argument("--cell", default="amplifier", help=argparse.SUPPRESS)
     return parser
@@ -34,7 +36,7 @@ def setup(args, name):
     if args.netlist:
         if args.process is None or args.temp is None or args.vdd is None:
             raise measure.BenchError("--netlist needs --process, --temp and --vdd")
-        lines = measure.kit_models(args.process, args.seed)
+        lines = measure.kit_models(args.process, args.seed, args.capacitors)
         folder = Path(args.dir) if args.dir else Path(tempfile.mkdtemp(prefix=f"haavo-{name}-"))
         folder.mkdir(parents=True, exist_ok=True)
         return args.netlist, measure.Models(lines, args.temp, args.vdd), folder, None

@@ -33,6 +33,29 @@ class Device:
         return f"sg13_lv_{self.kind}"
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    w: float
+    l: float
+    plus: str
+    minus: str
+    farads: float
+    model: str = "cap_cmim"
+
+
+def capacitors(design=None):
+    """MIM capacitors, top plate (plus) first. The common-mode loop's Miller
+    capacitors run from each output to cmfb, with the bottom plate on cmfb."""
+    design = design or design_file.sized()
+    found = []
+    comp = design.get("capacitors", {}).get("cm_comp")
+    if comp is not None:
+        for side in ("p", "n"):
+            found.append(Capacitor(f"cm_comp_{side}", comp.w, comp.l, f"out{side}", "cmfb", comp.farads))
+    return found
+
+
 def devices(design=None):
     design = design or design_file.sized()
     sizes = design["sizes"]

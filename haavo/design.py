@@ -12,6 +12,15 @@ from haavo import ROOT
 DESIGN = ROOT / "design" / "amplifier.toml"
 SIZED = ROOT / "build" / "design" / "amplifier.json"
 KINDS = ("nmos", "pmos")
+CAPACITOR_KINDS = ("cmim",)
+
+# MIM capacitance of the kit's typical models: area in F/um2, edge in F/um
+MIM_AREA = 1.5e-15
+MIM_EDGE = 40e-18
+
+# Narrowest MIM side (MIM.a) and largest MIM area (MIM.g, um2)
+MIM_MIN = 1.14
+MIM_MAX_AREA = 5625.0
 
 # Shortest drawn gate and narrowest finger of sg13_lv devices
 MIN_L = 0.13
@@ -33,6 +42,19 @@ class Size:
     reason: str
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    role: str
+    kind: str
+    w: float
+    l: float
+    reason: str
+
+    @property
+    def farads(self):
+        return MIM_AREA * self.w * self.l + MIM_EDGE * 2 * (self.w + self.l)
+
+
 def load(path=DESIGN):
     path = Path(path)
     try:
@@ -48,7 +70,39 @@ def load(path=DESIGN):
     if bad := sorted(role for role, entry in data["device"].items() if not isinstance(entry, dict)):
         raise DesignError(f"design file {path}: device {', '.join(bad)} must be a table")
     data["sizes"] = {role: _size(role, entry, path) for role, entry in data["device"].items()}
+    data["capacitors"] = _capacitors(data.get("capacitor", {}), path)
     return data
+
+
+def _capacitors(entries, path):
+    if not isinstance(entries, dict) or not all(isinstance(entry, dict) for entry in entries.values()):
+        raise DesignError(f"design file {path}: each capacitor must be a table")
+    return {role: _capacitor(role, entry, path) for role, entry in entries.items()}
+
+
+def _capacitor(role, entry, path):
+    where = f"design file {path}: capacitor {role}"
+    unknown = set(entry) - {"kind", "w", "l", "reason"}
+    if unknown:
+        raise DesignError(f"{where}: unknown keys {sorted(unknown)}")
+    try:
+        capacitor = Capacitor(role, entry["kind"], entry["w"], entry["l"], entry["reason"])
+    except KeyError as error:
+        raise DesignError(f"{where}: missing {error.args[0]}") from None
+    if capacitor.kind not in CAPACITOR_KINDS:
+        raise DesignError(f"{where}: kind {capacitor.kind!r} is not one of {', '.join(CAPACITOR_KINDS)}")
+    for name in ("w", "l"):
+        value = getattr(capacitor, name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DesignError(f"{where}: {name} must be a number in um, not {value!r}")
+        if value < MIM_MIN:
+            raise DesignError(f"{where}: {name} {value} is below the kit's least MIM side of {MIM_MIN} um")
+    if capacitor.w * capacitor.l > MIM_MAX_AREA:
+        raise DesignError(f"{where}: {capacitor.w} x {capacitor.l} um is above the kit's largest MIM of "
+                          f"{MIM_MAX_AREA:g} um2")
+    if not isinstance(capacitor.reason, str) or len(capacitor.reason.split()) < 3:
+        raise DesignError(f"{where}: needs a reason of three words or more")
+    return replace(capacitor, w=float(capacitor.w), l=float(capacitor.l))
 
 
 def _size(role, entry, path):
@@ -95,4 +149,7 @@ def sized(path=SIZED):
     entries = {role: dict(entry) for role, entry in data["sizes"].items()}
     data["device"] = entries
     data["sizes"] = {role: _size(role, entry, path) for role, entry in entries.items()}
+    capacitors = {role: dict(entry) for role, entry in data.get("capacitors", {}).items()}
+    data["capacitor"] = capacitors
+    data["capacitors"] = _capacitors(capacitors, path)
     return data

@@ -124,9 +124,14 @@ def read_header(path):
     return Models(tuple(kept), temps[0], supplies[0])
 
 
-def kit_models(process, seed=None):
+CAPACITOR_CORNERS = ("typ", "bcs", "wcs")
+
+
+def kit_models(process, seed=None, capacitors="typ"):
     if process not in PROCESSES:
         raise BenchError(f"unknown process {process!r}; {KIT} has {', '.join(PROCESSES)}")
+    if capacitors not in CAPACITOR_CORNERS:
+        raise BenchError(f"unknown capacitor corner {capacitors!r}; {KIT} has {', '.join(CAPACITOR_CORNERS)}")
     if seed is not None and seed < 1:
         raise BenchError(f"seed {seed}: a mismatch sample needs a seed of 1 or more")
     root = os.environ.get("PDK_ROOT")
@@ -137,7 +142,10 @@ def kit_models(process, seed=None):
     sections = re.findall(r"(?im)^\.lib\s+(\S+)", read(library, "kit models"))
     if section not in [name.lower() for name in sections]:
         raise BenchError(f"{library} has no section {section}")
-    return (f".lib {library} {section}", f".option seed={seed or 1}")
+    # MIM capacitors of the compensation, drawn like the MOS
+    cap_library = library.with_name("cornerCAP.lib")
+    cap_section = f"cap_{capacitors}" + ("_mismatch" if seed is not None else "")
+    return (f".lib {library} {section}", f".lib {cap_library} {cap_section}", f".option seed={seed or 1}")
 
 
 # ------------------------------------------------------------------------------

@@ -90,20 +90,40 @@ def _table(process, folder):
 
 def _search(design, conditions, shifts, start, folder):
     _table(conditions.corner, folder)
+    checked = {}
 
     def latches(code):
-        try:
-            return stage.latches(design, conditions, code, shifts, folder, output_resistance)
-        except stage.StageError as error:
-            raise PredictError(f"the model has no operating point at code {code}: {error}") from None
+        if code not in checked:
+            try:
+                checked[code] = stage.latches(design, conditions, code, shifts, folder, output_resistance)
+            except stage.StageError as error:
+                raise PredictError(f"the model has no operating point at code {code}: {error}") from None
+        return checked[code]
 
-    search = trim.find_latch(latches, start=start)
+    low, high = trim.LOWEST, trim.HIGHEST
+    if start is not None:
+        low, high = _bracket(latches, start)
+    search = trim.find_latch(latches, low, high)
+    search.checked = checked
     if search.latch is None:
         raise PredictError(f"the model finds no latch code at {conditions.corner}: {search.failure}")
     if search.latch - 1 - trim.GUARD < trim.LOWEST:
         raise PredictError(f"the predicted latch code {search.latch} leaves no code below it for the guard of "
                            f"{trim.GUARD}")
     return search
+
+
+def _bracket(latches, start):
+    """Codes around the latch edge, from the start code in steps that double,
+    so a sample some codes from its process takes few solves. An end of the
+    range is left untested, for the search to judge."""
+    code = min(max(start, trim.LOWEST + 1), trim.HIGHEST - 1)
+    step, sense = 1, -1 if latches(code) else 1
+    while True:
+        other = min(max(code + sense * step, trim.LOWEST), trim.HIGHEST)
+        if other in (trim.LOWEST, trim.HIGHEST) or latches(other) != (sense < 0):
+            return (other, code) if sense < 0 else (code, other)
+        code, step = other, 2 * step
 
 
 def _start(design, process):
@@ -208,8 +228,12 @@ def net_of(node):
     return node.split("__", 1)[0].lower()
 
 
+CAPACITORS = ("cap_cmim",)
+
+
 def instances(netlist, cell="amplifier"):
-    """Transistors of the cell: name, drain, gate, source and bulk node, and kind."""
+    """Transistors of the cell: name, drain, gate, source and bulk node, and
+    kind. A kit capacitor of two nodes is passed over."""
     text = re.sub(r"\n\s*\+", " ", measure.read(netlist, "netlist"))
     match = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(cell)}\b.*?$(.*?)^\s*\.ends", text)
     if not match:
@@ -218,6 +242,9 @@ def instances(netlist, cell="amplifier"):
     for line in match[1].splitlines():
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
+            continue
+        # the compensation's MIM capacitors carry no current at DC
+        if len(words) >= 4 and words[3].lower() in CAPACITORS and "=" not in "".join(words[1:3]):
             continue
         model = next((word.lower() for word in words[1:] if word.lower().startswith("sg13_lv_")), None)
         if model is None:
@@ -316,11 +343,12 @@ def read_op(log, netlist, design, cell="amplifier"):
 GUESSED = ".option reltol=1e-5 gminsteps=0 srcsteps=100 klu"
 
 
-def nodesets(design, process, netlist, cell="amplifier"):
+def nodesets(design, process, netlist, cell="amplifier", conditions=None, code=OP_CODE, outp=None):
     """.nodeset lines for every node of the netlist's cell that belongs to a net
-    of the design, at the model's nominal operating point of OP_CODE."""
-    point = stage.solve(design, stage.Conditions(process, measure.TRIM_TEMP, measure.TRIM_VDD), OP_CODE,
-                        measure.LEVELS[measure.MID])
+    of the design, at the model's operating point: nominal, at OP_CODE and
+    mid-output, unless told otherwise."""
+    conditions = conditions or stage.Conditions(process, measure.TRIM_TEMP, measure.TRIM_VDD)
+    point = stage.solve(design, conditions, code, measure.LEVELS[measure.MID] if outp is None else outp)
     ports = set(port_nodes(netlist, cell))
     nodes = {node for instance in instances(netlist, cell) for node in instance.nodes} - ports
     lines = []

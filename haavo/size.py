@@ -229,6 +229,7 @@ def run(design_path=design_file.DESIGN, limits_path=LIMITS, out=SIZED, folder=ta
         "dac": sized.get("dac", {}),
         "guard_codes": guard,
         "sizes": sizes_entry(sized["sizes"]),
+        "capacitors": sizes_entry(sized["capacitors"]),
         "corners": reports,
         "verdicts": verdicts,
         "largest_drift_codes": drift,

@@ -157,6 +157,7 @@ class OperatingPoint:
     drive: np.ndarray
     cross_current: float
     currents: list
+    capacitors: list = field(default_factory=list)
 
     def element(self, name):
         """The merged element that holds a device, by its name or the start of it."""
@@ -232,7 +233,18 @@ class OperatingPoint:
                         feed[index[first]] += value * share[second]
         for node in ("outp", "outn"):
             capacitance[index[node], index[node]] += self.conditions.load
+        for capacitor in self.capacitors:
+            ends = [index[node] for node in (capacitor.plus, capacitor.minus) if node in index]
+            for first in ends:
+                for second in ends:
+                    capacitance[first, second] += capacitor.farads if first == second else -capacitor.farads
         return capacitance, feed
+
+    @property
+    def compensation(self):
+        """Miller capacitance at outp. Its other end, cmfb, stays still for the
+        differential signal, so the per-side form takes it to AC ground."""
+        return sum(capacitor.farads for capacitor in self.capacitors if capacitor.plus == "outp")
 
     def response(self, frequencies):
         """Open-loop differential gain over frequency."""
@@ -288,7 +300,8 @@ class OperatingPoint:
         _, source = self.element(feeding)
         c_x = (lower["cdb"] + lower["cgd"] + upper["cgs"] + source["cdb"] + source["cgd"] + cross["cdb"]
                + cross["cgd"] + cross_other["cgg"])
-        c_out = self.conditions.load + upper["cdb"] + upper["cgd"] + top_upper["cdb"] + top_upper["cgd"]
+        c_out = (self.conditions.load + self.compensation + upper["cdb"] + upper["cgd"] + top_upper["cdb"]
+                 + top_upper["cgd"])
         for element, values in zip(self.elements, self.values):
             if element.g == f"out{name}":
                 c_out += values["cgg"]
@@ -381,7 +394,7 @@ def solve(design, conditions, code, outp, cross_current=None, start=None, folder
     cross = sum(values["id"] for part, values in zip(parts, found)
                 if any(name.startswith("cross_") for name in part.names))
     return OperatingPoint(conditions, code, outp, voltages, unknowns[-1], parts, found, free,
-                          jacobian[:-1, :-1], jacobian[:-1, -1], cross, currents)
+                          jacobian[:-1, :-1], jacobian[:-1, -1], cross, currents, circuit.capacitors(design))
 
 
 # ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from haavo import circuit, design
+from haavo import circuit, design, measure
 from haavo.views import spice
 
 
@@ -88,9 +88,13 @@ def test_netlist_has_ports_and_no_multiplier():
     header = re.search(r"^\.subckt amplifier (.*)$", text, re.M)[1].split()
     assert header == circuit.PORTS
     instances = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(instances) == len(circuit.devices())
+    assert len(instances) == len(circuit.devices()) + len(circuit.capacitors())
     assert not [line for line in instances if re.search(r"\bm\s*=", line)]
-    assert all(re.search(r" sg13_lv_[np]mos w=\S+u l=\S+u ng=\d+$", line) for line in instances)
+    mos = [line for line in instances if " cap_cmim " not in line]
+    assert len(mos) == len(circuit.devices())
+    assert all(re.search(r" sg13_lv_[np]mos w=\S+u l=\S+u ng=\d+$", line) for line in mos)
+    assert sorted(line for line in instances if " cap_cmim " in line) == [
+        "Xcm_comp_n outn cmfb cap_cmim w=21u l=21u", "Xcm_comp_p outp cmfb cap_cmim w=21u l=21u"]
 
 
 def test_missing_role_fails():
@@ -98,3 +102,66 @@ def test_missing_role_fails():
     del data["sizes"]["cross"]
     with pytest.raises(design.DesignError, match="cross"):
         circuit.devices(data)
+
+
+# ------------------------------------------------------------------------------
+# Compensation capacitors
+# ------------------------------------------------------------------------------
+def one_capacitor(**changes):
+    entry = {"kind": '"cmim"', "w": "10.0", "l": "12.0", "reason": '"a plain test capacitor"'} | changes
+    body = "\n".join(f"{key} = {value}" for key, value in entry.items() if value is not None)
+    return one_device() + f"\n[capacitor.cm_comp]\n{body}\n"
+
+
+def test_capacitor_loads_with_its_capacitance(tmp_path):
+    capacitor = design.load(write(tmp_path, one_capacitor()))["capacitors"]["cm_comp"]
+    assert (capacitor.kind, capacitor.w, capacitor.l) == ("cmim", 10.0, 12.0)
+    # 120 um2 at 1.5 fF/um2 and 44 um of edge at 40 aF/um
+    assert capacitor.farads == pytest.approx(180e-15 + 1.76e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"kind": '"nokit"'}, "kind"),
+    ({"w": "1.13"}, "least MIM side"),
+    ({"l": "1.13"}, "least MIM side"),
+    ({"w": '"10"'}, "w must be a number"),
+    ({"l": None}, "missing l"),
+    ({"reason": '"short"'}, "reason"),
+    ({"value": "3"}, "unknown keys"),
+    ({"w": "75.0", "l": "75.1"}, "largest MIM"),
+])
+def test_bad_capacitor_fails(tmp_path, change, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load(write(tmp_path, one_capacitor(**change)))
+
+
+@pytest.mark.parametrize("w, l", [(1.14, 1.14), (75.0, 75.0)])
+def test_least_and_largest_capacitor_pass(tmp_path, w, l):
+    capacitor = design.load(write(tmp_path, one_capacitor(w=str(w), l=str(l))))["capacitors"]["cm_comp"]
+    assert (capacitor.w, capacitor.l) == (w, l)
+
+
+def test_miller_capacitors_run_from_each_output_to_cmfb():
+    found = circuit.capacitors(design.load())
+    assert [(capacitor.name, capacitor.plus, capacitor.minus) for capacitor in found] == [
+        ("cm_comp_p", "outp", "cmfb"), ("cm_comp_n", "outn", "cmfb")]
+    data = design.load()
+    data["capacitors"] = {}
+    assert circuit.capacitors(data) == []
+
+
+def test_capacitance_matches_the_kit_model(tmp_path):
+    """The design file's capacitance against ngspice's admittance of the kit's
+    cap_cmim at 1 MHz, typical models."""
+    capacitor = design.load()["capacitors"]["cm_comp"]
+    library = measure.kit_models("tt")[1]
+    deck = "\n".join([
+        "* cap_cmim admittance", library, ".temp 27",
+        "Vdrive plus 0 dc 0 ac 1",
+        f"Xcap plus 0 cap_cmim w={capacitor.w:g}u l={capacitor.l:g}u",
+        ".control", "ac lin 1 1meg 1meg", "let farads = imag(-i(vdrive)) / (2 * pi * 1e6)", "print farads",
+        'echo "bench done"', ".endc", ".end", ""])
+    log = measure.simulate(deck, tmp_path, "cap", 27.0)
+    simulated = float(re.search(r"^farads = (\S+)", log, re.M)[1])
+    assert capacitor.farads == pytest.approx(simulated, rel=0.005), (capacitor.farads, simulated)
+

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from haavo import circuit
-from haavo.layout import amplifier, route
+from haavo.layout import amplifier, primitives, route
 
 METALS = (route.METAL1, route.METAL2, route.METAL3, route.METAL4)
 PORTS = ["a", "b", "y", "vdd", "vss"]
@@ -215,3 +215,60 @@ def test_amplifier_labels_every_port_on_metal():
     names = [layout.cell(instance.cell_index).name for instance in top.each_inst()]
     assert sum(name.startswith(("nmos_", "pmos_")) for name in names) >= len(devices)
     assert sum("_ring_" in name for name in names) == 2
+
+
+# ------------------------------------------------------------------------------
+# MIM capacitors
+# ------------------------------------------------------------------------------
+def region_of(layout, layer):
+    top = layout.cell(amplifier.TOP)
+    return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+
+
+def test_miller_capacitors_sit_on_their_trunks():
+    capacitors = circuit.capacitors()
+    layout, router = amplifier.draw(circuit.devices(), circuit.PORTS, capacitors=capacitors)
+    mims = list(region_of(layout, primitives.MIM).each())
+    assert sorted((mim.bbox().width(), mim.bbox().height()) for mim in mims) == [(21000, 21000)] * 2
+    block = layout.cell(amplifier.TOP).bbox()
+    assert all(mim.bbox().inside(block) for mim in mims)
+
+    # every Via4 on the cmfb trunk under the sheet, or on an output's under its island
+    trunks = {net: router.shapes[route.METAL4, net].bbox() for net in ("cmfb", "outp", "outn")}
+    sheet = max(region_of(layout, primitives.METAL5).merged().each(), key=lambda polygon: polygon.area()).bbox()
+    on = {net: 0 for net in trunks}
+    for via in region_of(layout, amplifier.VIA4).each():
+        nets = [net for net, trunk in trunks.items() if via.bbox().inside(trunk)]
+        assert len(nets) == 1, via
+        on[nets[0]] += 1
+        assert via.bbox().inside(sheet) == (nets[0] == "cmfb")
+    assert on["cmfb"] >= 5 and on["outp"] == on["outn"] == 1
+
+    # each top plate reaches one island of its own, away from the sheet
+    plates = list(region_of(layout, primitives.TOPMET1).merged().each())
+    assert len(plates) == 2
+    for net in ("outp", "outn"):
+        reached = [plate for plate in plates
+                   if plate.bbox().contains(db.Point(trunks[net].center().x, plate.bbox().center().y))]
+        assert reached
+    for via in region_of(layout, primitives.TOPVIA1).each():
+        assert not via.bbox().enlarged(1000, 1000).overlaps(sheet)
+
+
+def test_three_capacitors_fail():
+    capacitor = circuit.capacitors()[0]
+    with pytest.raises(amplifier.LayoutError, match="one or two"):
+        amplifier.draw(circuit.devices(), circuit.PORTS, capacitors=[capacitor] * 3)
+
+
+def test_capacitors_on_two_bottom_nets_fail():
+    first, second = circuit.capacitors()
+    with pytest.raises(amplifier.LayoutError, match="one bottom-plate net"):
+        amplifier.draw(circuit.devices(), circuit.PORTS, capacitors=[first, replace(second, minus="vbp")])
+
+
+def test_capacitor_on_a_net_without_trunk_fails():
+    first, _ = circuit.capacitors()
+    with pytest.raises(amplifier.LayoutError, match="no Metal4 trunk"):
+        amplifier.draw(circuit.devices(), circuit.PORTS, capacitors=[replace(first, plus="vdd")])
+

@@ -407,9 +407,18 @@ def test_missing_header_fails(tmp_path):
 def test_kit_models_name_the_section():
     lines = measure.kit_models("ss")
     assert lines[0].endswith("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss")
-    assert lines[1] == ".option seed=1"
+    assert lines[1].endswith("ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ")
+    assert lines[2] == ".option seed=1"
     assert measure.kit_models("ff", seed=7)[0].endswith(" mos_ff_mismatch")
-    assert measure.kit_models("ff", seed=7)[1] == ".option seed=7"
+    assert measure.kit_models("ff", seed=7)[1].endswith(" cap_typ_mismatch")
+    assert measure.kit_models("ff", seed=7)[2] == ".option seed=7"
+
+
+def test_capacitor_corner_is_named():
+    assert measure.kit_models("ss", capacitors="bcs")[1].endswith("cornerCAP.lib cap_bcs")
+    assert measure.kit_models("ss", seed=2, capacitors="wcs")[1].endswith("cornerCAP.lib cap_wcs_mismatch")
+    with pytest.raises(BenchError, match="capacitor corner"):
+        measure.kit_models("ss", capacitors="nokit")
 
 
 def test_unknown_process_fails():

@@ -150,6 +150,21 @@ def test_instance_of_no_design_device_fails(design, tmp_path):
         predict.parse_op(LOG, predict.instances(path), design, predict.port_nodes(path))
 
 
+def test_mim_capacitor_is_passed_over(tmp_path):
+    path = tmp_path / "mim.spice"
+    path.write_text(EXTRACTED.replace(".ends", "X73 outn__label3xt3 cmfb__a_2t0 cap_cmim l=21u w=21u\n.ends"))
+    assert [instance.name for instance in predict.instances(path)] == ["x1", "x2", "x3"]
+
+
+@pytest.mark.parametrize("line", ["X9 outp cmfb cap_rfcmim l=21u w=21u", "X9 outp cmfb vss cap_cmim l=21u w=21u",
+                                  "X9 outp cmfb rppd w=1u l=2u"])
+def test_instance_that_is_no_transistor_fails(tmp_path, line):
+    path = tmp_path / "stray.spice"
+    path.write_text(EXTRACTED.replace(".ends", f"{line}\n.ends"))
+    with pytest.raises(predict.PredictError, match="instance X9"):
+        predict.instances(path)
+
+
 def test_netlist_without_the_cell_fails(tmp_path):
     path = tmp_path / "other.spice"
     path.write_text(EXTRACTED.replace("subckt amplifier", "subckt other"))
@@ -285,3 +300,33 @@ def test_nominal_operating_point_gives_no_shift(design, schematic, tmp_path):
     shifts = predict.infer_shifts(design, "tt", predict.run_op(models, schematic, tmp_path, design))
     assert max(abs(shift) for shift in shifts.values()) < 1e-4
     assert math.isfinite(sum(shifts.values()))
+
+
+# ------------------------------------------------------------------------------
+# Search of the model
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("edge, most", [(37, 7), (31, 3), (32, 3), (30, 4), (25, 7), (63, 8), (1, 10)])
+def test_bracket_doubles_towards_the_edge(edge, most):
+    """From code 31, an edge some codes away is bracketed in steps of 1, 2, 4
+    and so on, either way, and the search then finds it exactly."""
+    calls = []
+
+    def latches(code):
+        calls.append(code)
+        return code >= edge
+
+    low, high = predict._bracket(latches, 31)
+    assert low < edge <= high or (high == trim.HIGHEST and edge > high)
+    search = trim.find_latch(latches, low, high)
+    assert search.latch == edge
+    assert len(set(calls)) <= most, sorted(set(calls))
+
+
+@pytest.mark.parametrize("edge, failure", [(0, "code 0 already latches"), (64, "code 63 does not latch")])
+def test_bracket_leaves_the_range_ends_to_the_search(edge, failure):
+    def latches(code):
+        return code >= edge
+
+    search = trim.find_latch(latches, *predict._bracket(latches, 31))
+    assert search.latch is None and failure in search.failure
+

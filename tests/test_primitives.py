@@ -16,7 +16,8 @@ import klayout.db as db
 import pytest
 
 from haavo.layout import primitives
-from haavo.layout.primitives import MODELS, draw_guard_ring, draw_mos, draw_tap
+from haavo import design
+from haavo.layout.primitives import MODELS, draw_guard_ring, draw_mim, draw_mos, draw_tap
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
@@ -32,6 +33,9 @@ SIZES = [
 ]
 NARROW = [(0.15, 0.13, 1), (0.3, 0.13, 1), (0.5, 0.13, 5)]
 LONE = {"lone_nmos": "LU.b", "lone_pmos": "LU.a"}
+MIM_LEAST = (1.14, 1.145)
+COMPENSATION = design.load()["capacitors"]["cm_comp"]
+MIM_SIZE = (COMPENSATION.w, COMPENSATION.l)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -203,6 +207,11 @@ def markers(tmp_path_factory):
         inner = db.Box(x, y, x + left.box.width() + spacing + right.box.width(), y + max(left.box.height(), right.box.height()))
         place(top, draw_guard_ring(layout, tap, inner, primitives.TAP_MIN_UM[tap]), 0, 0)
     y += 10000
+
+    # MIM capacitors, the least one and the design's
+    for x, (w, l) in ((0, MIM_LEAST), (10000, MIM_SIZE)):
+        place(top, draw_mim(layout, w, l).cell, x, y)
+    y += 30000
 
     # lone devices, far beyond the 20 um latch-up reach of every tap
     for index, name in enumerate(LONE):
@@ -386,3 +395,42 @@ def test_garbled_tap_fails(kind, width, height):
 def test_garbled_guard_ring_fails(kind, inner, width):
     with pytest.raises(ValueError):
         draw_guard_ring(new_layout(), kind, inner, width)
+
+
+# ------------------------------------------------------------------------------
+# MIM capacitor
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("size", [MIM_LEAST, MIM_SIZE, (21.0, 3.0)])
+def test_mim_plates_and_vias(size):
+    layout = new_layout()
+    mim = draw_mim(layout, *size)
+    assert (mim.mim.width(), mim.mim.height()) == tuple(round(value / primitives.DBU) for value in size)
+    assert shapes_of(mim.cell, primitives.MIM) == [mim.mim]
+    assert shapes_of(mim.cell, primitives.METAL5) == [mim.bottom]
+    assert shapes_of(mim.cell, primitives.TOPMET1) == [mim.top]
+
+    # MIM.c, and the top plate between the MIM and the bottom plate's edge
+    assert mim.bottom == mim.mim.enlarged(600, 600)
+    assert mim.mim.enlarged(1, 1).inside(mim.top) and mim.top.inside(mim.bottom)
+    assert mim.top.width() >= 1640
+
+    # Vmim at the kit's size and pitch, MIM.d from every edge
+    vias = shapes_of(mim.cell, primitives.VMIM)
+    assert vias and all(via.width() == via.height() == 420 for via in vias)
+    assert all(via.enlarged(360, 360).inside(mim.mim) for via in vias)
+    xs, ys = sorted({via.left for via in vias}), sorted({via.bottom for via in vias})
+    assert len(vias) == len(xs) * len(ys)
+    assert all(second - first == 1260 for first, second in zip(xs, xs[1:]))
+    assert all(second - first == 1260 for first, second in zip(ys, ys[1:]))
+
+    # no room for one more via in either direction
+    assert mim.mim.width() - (xs[-1] - xs[0] + 420) < 2 * 360 + 1260
+    assert mim.mim.height() - (ys[-1] - ys[0] + 420) < 2 * 360 + 1260
+
+
+@pytest.mark.parametrize("w, l", [(1.135, 2.0), (2.0, 1.135), (1.14, 1.14), (1.0, 1.0), (21.0, 21.002), ("21", 21.0),
+                                  (75.0, 75.005)])
+def test_garbled_mim_fails(w, l):
+    with pytest.raises(ValueError):
+        draw_mim(new_layout(), w, l)
+

@@ -111,3 +111,27 @@ def test_garbled_wave_fails(tmp_path, text, message):
 def test_held_log_value_must_be_printed_once():
     with pytest.raises(measure.BenchError, match="2 times"):
         recovery._printed("held_vod = 0.1\nheld_vod = 0.1\n", "held_vod")
+
+
+# ------------------------------------------------------------------------------
+# Solvers
+# ------------------------------------------------------------------------------
+def test_first_solver_starts_from_the_model(tmp_path):
+    from haavo.views import spice
+
+    netlist = tmp_path / "amplifier.spice"
+    netlist.write_text(spice.netlist())
+    models = measure.Models(measure.kit_models("ff"), -40.0, 1.26)
+    found = recovery.solvers(models, netlist, 30)
+    assert found[1:] == recovery.SOLVERS
+    lines = found[0].splitlines()
+    assert lines[0] == recovery.GUESSED and "noopiter" not in lines[0]
+    nodes = {line.split("(", 1)[1].split(")", 1)[0]: float(line.split("=")[-1]) for line in lines[1:]}
+    assert "xdut.xp" in nodes and "xdut.outp" not in nodes
+    assert 0.0 < nodes["xdut.cmfb"] < 1.26
+
+
+def test_solvers_without_the_model_are_the_plain_ones(tmp_path):
+    models = measure.Models(measure.kit_models("sf"), 27.0, 1.2)
+    assert recovery.solvers(models, tmp_path / "absent.spice", 30) == recovery.SOLVERS
+

@@ -169,12 +169,13 @@ def test_common_mode_loop_settles_when_cold(sizes):
 
 def test_first_cut_cmfb_diode_rings_up_when_cold(sizes):
     """The first cut's cmfb diode, one unit at one unit of standing current,
-    put the cmfb pole below the common-mode loop's crossing (review case 24)."""
+    put the cmfb pole below the common-mode loop's crossing (review case 24).
+    The first cut had no Miller capacitors."""
     first = dict(sizes["sizes"])
     for role in ("cm_bias_lower", "cm_bias_upper", "cm_diode_upper"):
         first[role] = replace(first[role], fingers=1)
     first["cm_diode_lower"] = replace(first["cm_diode_lower"], finger_w=0.7, fingers=1)
-    point = stage.solve(sizes | {"sizes": first}, FF_COLD, 0, 0.6)
+    point = stage.solve(sizes | {"sizes": first, "capacitors": {}}, FF_COLD, 0, 0.6)
     assert point.rout() > 0
     pairs = [pole for pole in point.unstable() if pole.imag > 0]
     assert len(pairs) == 1 and 5e6 < pairs[0].imag < 20e6, point.unstable()
@@ -263,3 +264,29 @@ def test_code_out_of_range_fails(sizes):
 def test_supply_beyond_the_tables_fails(sizes):
     with pytest.raises(stage.StageError, match="outside the table"):
         stage.solve(sizes, stage.Conditions("tt", 27.0, 2.0), CODE, 0.6)
+
+
+# ------------------------------------------------------------------------------
+# Compensation capacitors
+# ------------------------------------------------------------------------------
+def test_miller_capacitor_is_stamped_between_output_and_cmfb(sizes):
+    """Each Miller capacitor adds its capacitance between its output and cmfb
+    and nothing elsewhere, so the differential response sees it as load and
+    the common-mode loop as a Miller capacitor. It lowers the unity-gain
+    frequency."""
+    bare = dict(sizes, capacitors={})
+    with_caps = stage.solve(sizes, TT, CODE, measure.LEVELS[measure.MID])
+    without = stage.solve(bare, TT, CODE, measure.LEVELS[measure.MID])
+    farads = sizes["capacitors"]["cm_comp"].farads
+    assert with_caps.compensation == pytest.approx(farads) and without.compensation == 0.0
+    difference = with_caps.charges()[0] - without.charges()[0]
+    cmfb = with_caps.nodes.index("cmfb")
+    for node in ("outp", "outn"):
+        index = with_caps.nodes.index(node)
+        assert difference[index, index] == pytest.approx(farads, rel=1e-9)
+        assert difference[index, cmfb] == difference[cmfb, index] == pytest.approx(-farads, rel=1e-9)
+        difference[index, index] = difference[index, cmfb] = difference[cmfb, index] = 0.0
+    assert difference[cmfb, cmfb] == pytest.approx(2 * farads, rel=1e-9)
+    difference[cmfb, cmfb] = 0.0
+    assert abs(difference).max() < 1e-21
+    assert with_caps.crossing()[0] < without.crossing()[0]

@@ -57,15 +57,14 @@ They are listed in the following table.
 2. Results after extraction
 ---------------------------
 
-The figures below come from a run of the specification's checks
-(``signoff run signoff/amplifier.toml --only spec``) on the working tree that
-added these benches, with the extracted netlist of that run. In that run the
-trim bench stopped at ss_hot, because the common-mode probe then required the
-0.3/0.9 V level within 1 mV and the loop of gain one left it 1.1 mV short. The
-tolerance is now 5 mV, a failed probe no longer stops the bench, and the
-ss_hot figures of the trim bench come from ``benches/trim.py --netlist NETLIST
---process ss --temp 125 --vdd 1.14`` on the same extracted netlist. They are
-listed in the following table.
+The figures below come from a run of the sign-off
+(``signoff run signoff/amplifier.toml``) on the working tree that added the
+Miller capacitors of Section 3, with the extracted netlist of that run. The
+settling time at ff_cold comes from ``benches/recovery.py --netlist NETLIST
+--process ff --temp -40 --vdd 1.26`` on the same netlist, because the sign-off
+run's recovery deck at ff_cold still started from source stepping, which
+failed there, and ngspice's transient operating point ran past the bench's
+15 minutes. The figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -76,66 +75,151 @@ listed in the following table.
      - ss_hot
      - ff_cold
    * - Least output resistance, 20 samples (Mohm)
-     - 15.0 to 18.4
-     - 6.3 to 9.4
-     - -1668 to -54
+     - 14.9 to 17.5
+     - 5.8 to 8.5
+     - -2926 to -58
    * - Gain by the loop-gain probe (dB)
-     - 72.05
-     - 56.51
-     - 68.83
+     - 71.98
+     - 56.50
+     - 68.91
    * - Difference from the open-loop gain (dB)
-     - 0.0003
-     - 0.000005
-     - 0.0009
+     - 0.0004
+     - 0.00002
+     - 0.0010
    * - Common-mode phase margin, mid-output (deg)
-     - 34.8
-     - 43.2
-     - 28.5
+     - 75.4
+     - 85.6
+     - 66.1
    * - Common-mode phase margin, 0.3/0.9 V (deg)
-     - 41.7
-     - 50.3
-     - 35.6
+     - 83.3
+     - 93.5
+     - 74.5
    * - Common-mode crossing, mid-output (MHz)
-     - 4.6
-     - 2.7
-     - 6.8
+     - 3.66
+     - 2.32
+     - 5.23
+   * - Phase margin of the open loop (deg)
+     - 61.2
+     - 65.3
+     - latched
+   * - Unity-gain frequency (MHz)
+     - 7.96
+     - 5.69
+     - latched
    * - Output before the overload against 100 mV (%)
-     - 0.003
-     - -1.41
-     - 1.18
+     - 0.07
+     - -1.37
+     - 1.28
    * - Settling time (us)
-     - 0.37
+     - 1.19
      - none
      - none
+
+Before the compensation the common-mode margins were 34.8, 43.2 and 28.5
+degrees at mid-output, the open loop's phase margins 49.4 and 54.1 degrees
+and its unity-gain frequencies 11.8 and 8.6 MHz at tt and ss_hot, and the
+settling time 0.37 us at tt. The Miller capacitors add 0.66 pF to the 1 pF
+load of each output, so the output slews at about 0.87 V/us on the 1.5 uA
+of each output branch, and the settling time at tt grows to 1.19 us.
 
 The ff_cold samples latch at their trimmed codes as ff_cold itself does: the
 tracking bias leaves the latch code about 7 codes lower at -40 C than at 27 C,
 against a guard of 2 (doc/reports/sizing.rst, Section 4). At ff_cold the mid
 level latches, so the loop-gain probe there compares the sizes of two gains of
-a latched stage, and the closed loop of gain 10 holds a value 1.18 % high. At
-ss_hot the gain at mid-output is 56.5 dB, so the loop of gain 10 holds 1.41 %
+a latched stage, and the closed loop of gain 10 holds a value 1.28 % high. At
+ss_hot the gain at mid-output is 56.5 dB, so the loop of gain 10 holds 1.37 %
 low, and the recovery bench prints no settling time by its own rule.
 
 3. Common-mode loop
 -------------------
 
-The common-mode loop has a low-frequency gain of 75 at tt on the schematic and
-crosses 1 at 2.7 to 6.8 MHz after extraction. On the schematic at tt, a voltage
-injection alone gave a loop gain 11 % smaller and lagging 26 degrees less than
-both injections at 3.2 MHz, because the gates that cmfb drives load the
-diode's impedance there, so both injections are needed. The second pole sits
-at cmfb, set by the diode's conductance and those gates, close to the
-crossing, so the margin is 28.5 to 43.2 degrees at mid-output against the
-limit of 45. The loop is not compensated yet. Raising the diode's conductance
-by a factor k lowers the crossing and raises the second pole each by about k,
-at the cost of a loop gain k times smaller, so the common-mode error, 15.9 mV
-at ss_hot against 20 mV, must be checked with it.
+The common-mode loop runs from the outputs through the complementary sense
+devices and their mirrors into cmfb, where the diode replica of the load stack
+sets the gate voltage of the load devices. Without compensation its second
+pole sat at cmfb, set by the diode's conductance and the gates that cmfb
+drives, close to the crossing of 2.7 to 6.8 MHz, and the margin was 28.5 to
+43.2 degrees at mid-output after extraction. Raising the diode's conductance
+was tried first on the schematic. Twice the diode and its standing current
+gave 63.4 and 70.8 degrees at tt and ss_hot, but the loop gain halved, the
+common-mode error rose to 22.9 and 39.0 mV against at most 20, and the stage
+latched at mid-output. Twice the whole sensing amplifier kept the error but
+gave only 39.1 degrees at ff_cold and drew 82.9 uA there, against at most 80.
+
+The loop is therefore compensated by a MIM capacitor of 21 by 21 um (0.66 pF)
+from each output to cmfb, a Miller capacitor across the load devices. It
+moves the dominant pole to cmfb and splits the output's pole away from it,
+and the common-mode error is unchanged, because the loop gain at low
+frequency is. The differential signal leaves cmfb still, so the outputs see
+the capacitors as load. The schematic runs that chose the size are listed in
+the following table (trim bench at codes 28, 25 and 30, typical
+capacitors).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Miller capacitor (fF)
+     - CM margin tt (deg)
+     - CM margin ss_hot (deg)
+     - CM margin ff_cold (deg)
+     - Phase margin tt (deg)
+     - Phase margin ss_hot (deg)
+     - UGF ss_hot (MHz)
+   * - none
+     - 37.0
+     - 45.5
+     - 30.4
+     - 50.2
+     - 55.2
+     - 9.18
+   * - 200 (ideal)
+     - 54.6
+     - 64.0
+     - 46.3
+     - 54.8
+     - 59.5
+     - 7.93
+   * - 400 (ideal)
+     - 66.9
+     - 76.9
+     - 57.8
+     - 58.4
+     - 63.0
+     - 6.96
+   * - 489 (MIM, 18 by 18 um)
+     - 71.2
+     - 81.3
+     - 62.0
+     - 59.9
+     - 64.3
+     - 6.60
+   * - 665 (MIM, 21 by 21 um)
+     - 78.0
+     - 88.0
+     - 68.7
+     - 62.3
+     - 66.5
+     - 5.99
+
+The larger MIM was chosen so that the differential phase margin also holds
+60 degrees at tt after extraction, which costs about 1 degree there. A
+second break of the loop, at the gates of the four sense devices, reads 5 to
+14 degrees less than the probe's break at the load gates (63.7 degrees at
+ff_cold on the schematic), because the capacitor is a second path from cmfb
+to the outputs. The inner loop through the capacitor and the sense devices
+has a gain of at most 0.18, so it is stable on its own, and a common-mode
+current step of 1 uA a side overshoots 0.2 to 0.3 %, against 25 % without
+the capacitor (doc/design_review.rst, cases 54 and 61).
 
 With the servo of the open-loop bench, the output difference runs free at
 every frequency above 1 nHz. At the 0.3/0.9 V level the common-mode and
 differential signals are coupled, and a free difference then feeds back
 through cmfb, so that the loop gain read at 1 Hz was -1.9 at tt on the
 schematic. The probe therefore holds the difference by the loop of gain one.
+On the schematic at tt without compensation, a voltage injection alone gave a
+loop gain 11 % smaller and lagging 26 degrees less than both injections at
+3.2 MHz, because the gates that cmfb drives load the diode's impedance there,
+so both injections are needed.
 
 4. Tests
 --------
@@ -151,3 +235,149 @@ outside 1 %, and runs that end elsewhere or at a rail. The loop-gain probe is
 checked against the stand-in stage of tests/test_measure_routes.py (60.0 dB)
 and against a DC transfer of the amplifier.
 
+5. Supply ramp
+--------------
+
+benches/supply_ramp.py places the amplifier in the closed loop of gain 10 of
+the recovery bench, with the source held at 0 V, and ramps the supply from 0 V
+to the corner's supply in 10 us. The supply is then held for 20 us. The trim
+pins follow the supply through their bits, while ibias (1 uA) and vocm
+(0.6 V) are present from the start. The transient runs on the sparse solver in
+steps of 20 ns. The figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - ramp_cm_final_mv
+     - Output common mode at 30 us minus vocm (mV)
+   * - ramp_cm_ripple_mv
+     - Peak-to-peak output common mode from 20 to 30 us (mV)
+   * - ramp_cm_settle_us
+     - Time from the end of the ramp until the output common mode stays
+       within 2 mV of its value at 30 us (us)
+   * - ramp_vod_final_mv
+     - Output difference at 30 us (mV)
+
+A common mode that leaves the 2 mV band between 20 and 30 us prints no
+settling time, and the bench then exits with 1. tests/test_supply_ramp.py
+checks the settling time against a first-order return of 1 us (2.30 us to
+2 mV from 20 mV) and against an ngspice RC step of 1 us (3.91 us to 2 mV from
+0.1 V), a bump just inside and just outside the band, and a common mode that
+oscillates with 10 mV over the last 10 us.
+
+At ff_cold (ff, -40 C, 1.26 V) and the trimmed code 30, the bench gave the
+figures in the following table on the schematic netlist and on the extracted
+netlist of the sign-off run of Section 2, both with the Miller capacitors. The
+runs took 8 s and 131 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - ramp_cm_final_mv
+     - 2.16
+     - 2.43
+   * - ramp_cm_ripple_mv
+     - 0.0007
+     - 0.0006
+   * - ramp_cm_settle_us
+     - 0.40
+     - 0
+   * - ramp_vod_final_mv
+     - 0.000
+     - 0.90
+
+The output common mode settles without ringing on both netlists. While the
+supply passes about 0.7 V, the output difference swells to 31 mV on the
+schematic and 42 mV after extraction (near 5.6 us and 5.7 us) and collapses
+within 0.5 us, and the output common mode overshoots to 694 and 698 mV near
+5.9 us. The loop pulls both back before the ramp ends. After the ramp the
+common mode creeps towards its final value with a time constant of about
+1.2 us, over 2.6 mV on the schematic and less after extraction, so the
+extracted netlist stays inside the band from the end of the ramp. Before the
+compensation the same runs gave 2.16 and 2.42 mV at the end.
+
+6. Crossings
+------------
+
+The shortest bench, the latch bench, was run once outside CI at the
+crossings on the extracted netlist of the sign-off run of Section 2, and the
+trim bench with the MIMs at their spread corners (``--capacitors bcs`` or
+``wcs``). The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Crossing
+     - Run
+     - Result
+   * - Fast and hot at low supply (ff, 125 C, 1.14 V)
+     - latch bench, code 30
+     - 12.7 Mohm at least, no level latches (21 s)
+   * - Slow and cold (ss, -40 C, 1.14 V)
+     - latch bench, code 25
+     - @SS_COLD@
+   * - Low capacitors at ff_cold (cap_bcs)
+     - trim bench
+     - common-mode margin 63.8 degrees (limit 45)
+   * - High capacitors at ss_hot (cap_wcs)
+     - trim bench
+     - unity-gain frequency 5.50 MHz (limit 5), phase margin 66.0 degrees
+
+The slow and cold crossing fails for the reason that ff_cold does: the
+latch code falls about 11 codes from 27 to -40 C at ss (doc/reports/sizing.rst,
+Section 4), against a guard of 2. It stands in signoff/pending as
+project:crossings:ss_cold. The passives of the front end are not built, so
+their crossings are not run.
+
+7. Run time
+-----------
+
+On the extracted netlist each operating point is found by source stepping in
+100 steps, and each AC analysis finds its own, so the trim bench's
+measurement deck holds 24 of them. KLU makes each step about five times
+faster than ngspice's default sparse solver, to the same figures within
+1e-5. The runs that set the solvers are listed in the following table (one
+core, extracted netlist of an earlier sign-off run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Deck
+     - Sparse (s)
+     - KLU (s)
+     - From the model's nodes (s)
+   * - Trim measurement, tt sample 1
+     - 272
+     - 50
+     -
+   * - Latch bench, ff_cold sample 1
+     - 84
+     - 15
+     -
+   * - Operating point of the prediction, ff_cold sample 1
+     - 3.5
+     -
+     - 1.4 (KLU)
+   * - Recovery operating point, ff_cold
+     - 100 (gmin stepping)
+     - failed
+     - 10 (sparse)
+
+KLU failed the recovery transient and some source stepping of latched decks
+(9 of the 20 ff_cold samples of the latch bench), so the sparse solver stands
+behind it, and the transients run on the sparse solver alone. The recovery
+deck starts from the model's operating point at the held output, because at
+ff_cold source stepping failed and ngspice's transient operating point ran
+past the bench's 15 minutes in a sign-off run. The prediction's model search
+brackets the latch code in steps that double from the process's code, which
+took tt sample 1 (6 codes from its process) from 11 to 6 solves of the model
+and from 18.6 to 6.8 s.

@@ -10,8 +10,8 @@ Sizing of the amplifier
 ---------
 
 The stage is the folded negative-resistance amplifier of the first cut. The
-sizing step changed four parts of it, each against a row that the first cut
-failed (doc/reports/first_cut.rst):
+sizing step changed five parts of it, each against a row that the first cut
+(doc/reports/first_cut.rst) or the benches (doc/reports/benches.rst) failed:
 
 * The top source carries 2 uA a side instead of 4 uA (two fingers), and its
   upper device is 8 um long. The output resistance at the 0.9 V side, which the
@@ -31,6 +31,13 @@ failed (doc/reports/first_cut.rst):
   it is high a narrow NMOS pulls vbt down. The DAC range is 72 base units plus
   the code, each unit a quarter of the multiplier's current, so one LSB is
   about 1 % of the latch current and code 63 gives 1.45 to 1.50 times it.
+
+* The common-mode loop is compensated by a MIM capacitor of 21 by 21 um
+  (0.66 pF) from each output to cmfb, top plate on the output. It splits the
+  poles of the loop across the load devices, as a Miller capacitor does in a
+  two-stage amplifier, and the outputs see it as load, so the differential
+  crossing falls and its phase margin rises (doc/reports/benches.rst,
+  Section 3). The model adds it to each output's node.
 
 The sizes and a reason for each are in design/amplifier.toml.
 

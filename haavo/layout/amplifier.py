@@ -431,8 +431,9 @@ class Plan:
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
-def draw(devices, ports, primitives=None):
-    """The amplifier's layout and its router, from a device list."""
+def draw(devices, ports, primitives=None, capacitors=()):
+    """The amplifier's layout and its router, from a device list and the MIM
+    capacitors drawn over it."""
     if primitives is None:
         from haavo.layout import primitives
     check(devices, ports)
@@ -468,6 +469,8 @@ def draw(devices, ports, primitives=None):
     straps = {net: db.Box(low, 0, high, height) for net, (low, high) in plan.straps.items()}
     plan.router.finish(straps)
     plan.router.draw(layout, top)
+    if capacitors:
+        place_capacitors(layout, top, primitives, plan.router, capacitors, height)
 
     # port labels
     for port in ports:
@@ -488,10 +491,88 @@ def place_tap(layout, top, primitives, taps, kind, span, y):
     return trans * metal
 
 
+# ------------------------------------------------------------------------------
+# MIM capacitors over the rows
+# ------------------------------------------------------------------------------
+VIA4         = (66, 0)
+VIA4_SIZE    = 190    # V4.a
+VIA4_PITCH   = 2000
+ISLAND       = 1000   # Metal5 landing of a top plate
+ISLAND_GAP   = 1000   # Metal5 space to the bottom plate, past Mn.f
+PLATE_GAP    = 3000   # between MIMs, so the TopMetal1 plates keep TM1.b
+STRAP        = 1640   # TM1.a
+STRAP_ENDCAP = 420    # TV1.d
+TRUNK_MARGIN = 500
+
+
+def place_capacitors(layout, top, primitives, router, capacitors, height):
+    """A column of MIMs on one bottom-plate net, centred on x = 0 over the
+    rows. The bottom plates merge into one Metal5 sheet, tied by Via4s to the
+    Metal4 trunk of that net where it runs under the sheet. The first MIM's
+    top plate drops by a TopMetal1 strap to a Metal5 island below the sheet,
+    and the last one's rises to an island above it; each island takes a Via4
+    onto the Metal4 trunk of its top-plate net."""
+    if len(capacitors) > 2 or len({capacitor.minus for capacitor in capacitors}) != 1:
+        raise LayoutError("the MIM column holds one or two capacitors on one bottom-plate net")
+    minus = capacitors[0].minus
+    trunks = {}
+    for net in {minus, *(capacitor.plus for capacitor in capacitors)}:
+        if net not in router.trunks:
+            raise LayoutError(f"the net {net} of a MIM has no Metal4 trunk")
+        trunks[net] = router.shapes[route.METAL4, net].bbox()
+
+    cells = [primitives.draw_mim(layout, capacitor.w, capacitor.l) for capacitor in capacitors]
+    first = trunks[capacitors[0].plus]
+    y = first.bottom + TRUNK_MARGIN + ISLAND // 2 + ISLAND_GAP + primitives.MIM_METAL5
+    sheets, islands, placed = [], [], []
+    for capacitor, mim in zip(capacitors, cells):
+        x = -(mim.mim.width() // 2) // 5 * 5
+        trans = db.Trans(x, y)
+        top.insert(db.CellInstArray(mim.cell.cell_index(), trans))
+        placed.append((capacitor, trans * mim.top))
+        sheets.append(trans * mim.bottom)
+        y += mim.mim.height() + PLATE_GAP
+    sheet = db.Box(min(box.left for box in sheets), sheets[0].bottom, max(box.right for box in sheets), sheets[-1].top)
+    top.shapes(layout.layer(*primitives.METAL5)).insert(sheet)
+
+    # bottom plate onto its trunk
+    trunk = trunks[minus]
+    if not (sheet.left + TRUNK_MARGIN <= trunk.center().x <= sheet.right - TRUNK_MARGIN
+            and trunk.bottom <= sheet.bottom and trunk.top >= sheet.top):
+        raise LayoutError(f"the Metal4 trunk of {minus} does not run under the MIM column")
+    for via_y in range(sheet.bottom + ISLAND, sheet.top - ISLAND + 1, VIA4_PITCH):
+        _square(top, layout, VIA4, trunk.center().x, via_y // 5 * 5, VIA4_SIZE)
+
+    # top plates onto their trunks
+    ends = [(placed[0], -1)] + ([(placed[-1], 1)] if len(placed) > 1 else [])
+    for (capacitor, plate), sense in ends:
+        trunk = trunks[capacitor.plus]
+        x = trunk.center().x
+        if not plate.left + STRAP // 2 <= x <= plate.right - STRAP // 2:
+            raise LayoutError(f"the Metal4 trunk of {capacitor.plus} does not run under its MIM")
+        edge = sheet.bottom if sense < 0 else sheet.top
+        island_y = (edge + sense * (ISLAND_GAP + ISLAND // 2)) // 5 * 5
+        if not trunk.bottom + TRUNK_MARGIN <= island_y <= trunk.top - TRUNK_MARGIN:
+            raise LayoutError(f"the Metal4 trunk of {capacitor.plus} does not reach its MIM's landing")
+        if not 0 <= island_y - ISLAND and island_y + ISLAND <= height:
+            raise LayoutError("a MIM landing falls outside the block")
+        _square(top, layout, primitives.METAL5, x, island_y, ISLAND)
+        _square(top, layout, VIA4, x, island_y, VIA4_SIZE)
+        _square(top, layout, primitives.TOPVIA1, x, island_y, primitives.MIM_VIA)
+        reach = primitives.MIM_VIA // 2 + STRAP_ENDCAP
+        low, high = (island_y - reach, plate.bottom) if sense < 0 else (plate.top, island_y + reach)
+        top.shapes(layout.layer(*primitives.TOPMET1)).insert(db.Box(x - STRAP // 2, low, x + STRAP // 2, high))
+
+
+def _square(top, layout, layer, x, y, size):
+    half = size // 2
+    top.shapes(layout.layer(*layer)).insert(db.Box(x - half, y - half, x - half + size, y - half + size))
+
+
 def build(path=LAYOUT):
     from haavo import circuit
 
-    layout, _ = draw(circuit.devices(), circuit.PORTS)
+    layout, _ = draw(circuit.devices(), circuit.PORTS, capacitors=circuit.capacitors())
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()

@@ -22,6 +22,11 @@ METAL2  = (10, 0)
 PSD     = (14, 0)
 VIA1    = (19, 0)
 NWELL   = (31, 0)
+MIM     = (36, 0)
+METAL5  = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMET1 = (126, 0)
+VMIM    = (129, 0)
 OUTLINE = (189, 4)
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -350,3 +355,60 @@ def draw_guard_ring(layout, kind, inner_box, ring_width):
             paint.contacts(activ[0] + ACTIV_CONT, low, activ[2] - ACTIV_CONT, high,
                            CONT_SIZE + CONT_SPACE, CONT_SIZE + CONT_SPACE_BIG)
     return cell
+
+
+# ------------------------------------------------------------------------------
+# MIM capacitor
+# ------------------------------------------------------------------------------
+MIM_MIN        = 1140   # MIM.a
+MIM_MIN_AREA   = 1.3    # MIM.f, um2
+MIM_MAX_AREA   = 5625   # MIM.g, um2
+MIM_METAL5     = 600    # MIM.c
+MIM_VIA_EDGE   = 360    # MIM.d
+MIM_VIA        = 420    # TV1.a, the kit's Vmim size
+MIM_VIA_SPACE  = 840    # the kit's Vmim spacing
+MIM_TOP_MARGIN = 300    # TopMetal1 beyond the MIM, inside the Metal5 margin
+
+
+class Mim(NamedTuple):
+    cell: db.Cell
+    mim: db.Box
+    bottom: db.Box
+    top: db.Box
+
+
+def draw_mim(layout, w, l, name=None):
+    """Draw a MIM capacitor of w by l um (the cap_cmim device), lower left
+    corner of the MIM at the origin.
+
+    The Metal5 bottom plate encloses the MIM by MIM.c. The top plate is a
+    TopMetal1 sheet over an array of Vmim at the kit's pitch, and reaches
+    MIM_TOP_MARGIN beyond the MIM on every side, so a TopMetal1 strap joins
+    it outside the MIM. Both plates are returned, with the MIM.
+    """
+    check_layout(layout)
+    size = to_nm(w, "MIM width"), to_nm(l, "MIM length")
+    area = size[0] * size[1] * DBU ** 2
+    if min(size) < MIM_MIN or area < MIM_MIN_AREA - 1e-9 or area > MIM_MAX_AREA + 1e-9:
+        raise ValueError(f"a MIM must be at least {MIM_MIN * DBU:g} um on each side and {MIM_MIN_AREA:g} to "
+                         f"{MIM_MAX_AREA:g} um2, not {w} x {l} um")
+    cell = new_cell(layout, name, f"mim_{size[0]}x{size[1]}")
+    paint = Painter(layout, cell)
+    mim = db.Box(0, 0, *size)
+    bottom = mim.enlarged(MIM_METAL5, MIM_METAL5)
+    top = mim.enlarged(MIM_TOP_MARGIN, MIM_TOP_MARGIN)
+    for layer, box in ((MIM, mim), (METAL5, bottom), (TOPMET1, top)):
+        paint.box(layer, box.left, box.bottom, box.right, box.top)
+
+    # Vmim array centred in the MIM
+    pitch = MIM_VIA + MIM_VIA_SPACE
+    starts = []
+    for extent in size:
+        count = (extent - 2 * MIM_VIA_EDGE + MIM_VIA_SPACE) // pitch
+        offset = snap_down((extent - count * pitch + MIM_VIA_SPACE) // 2)
+        starts.append([offset + index * pitch for index in range(count)])
+    for x in starts[0]:
+        for y in starts[1]:
+            paint.square(VMIM, x, y, MIM_VIA)
+    return Mim(cell, mim, bottom, top)
+

@@ -9,8 +9,9 @@ from haavo import BUILD, circuit
 NETLIST = BUILD / "netlist" / "amplifier.spice"
 
 
-def netlist(devices=None):
+def netlist(devices=None, capacitors=None):
     devices = devices if devices is not None else circuit.devices()
+    capacitors = capacitors if capacitors is not None else circuit.capacitors()
     lines = [
         "* amplifier",
         "* " + "=" * 78,
@@ -27,6 +28,11 @@ def netlist(devices=None):
             lines += ["", f"* {group}"]
         lines.append(f"X{device.name} {device.d} {device.g} {device.s} {device.b} {device.model} "
                      f"w={device.w:g}u l={device.l:g}u ng={device.fingers}")
+    if capacitors:
+        lines += ["", "* compensation"]
+    for capacitor in capacitors:
+        lines.append(f"X{capacitor.name} {capacitor.plus} {capacitor.minus} {capacitor.model} "
+                     f"w={capacitor.w:g}u l={capacitor.l:g}u")
     lines += ["", ".ends amplifier", ""]
     return "\n".join(lines)
 

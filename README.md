@@ -42,7 +42,11 @@ measures the gain by a loop-gain probe and, at the corners, the phase margin of
 the common-mode loop. The latch bench (benches/latch.py) holds the seven output
 levels at the predicted trimmed code without a search, and the recovery bench
 (benches/recovery.py) times the return from an overload in a closed loop of
-gain 10 (doc/reports/benches.rst).
+gain 10 (doc/reports/benches.rst). The supply-ramp bench
+(benches/supply_ramp.py) runs outside the sign-off, in studies, and shows
+whether the output common mode settles after the supply ramps up. Every bench
+takes `--netlist`, `--process`, `--temp` and `--vdd` for a study, and
+`--capacitors bcs` or `wcs` for the MIM corners of the crossings.
 
 `make test` runs `signoff run signoff/amplifier.toml`. Only a last line of
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every
@@ -84,5 +88,5 @@ PDK_ROOT (default /opt/pdk).
 | haavo/ | the tool: design reader, device list, tables, stage model, views and layout |
 | benches/ | benches run by the sign-off, with their measurement scripts |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
-| doc/ | design review and reports (doc/reports/model.rst for the tables and model, doc/reports/sizing.rst for the sizing, doc/reports/prediction.rst for the trim prediction, doc/reports/benches.rst for the latch, loop-gain, common-mode and recovery benches) |
+| doc/ | design review and reports (doc/reports/model.rst for the tables and model, doc/reports/sizing.rst for the sizing, doc/reports/prediction.rst for the trim prediction, doc/reports/benches.rst for the latch, loop-gain, common-mode, recovery and supply-ramp benches, the common-mode compensation, the crossings and the run times) |
 | tests/ | pytest tests; tests/cases and tests/fixtures hold their inputs |
