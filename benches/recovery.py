@@ -50,32 +50,17 @@ def solvers(models, netlist, code, cell="amplifier"):
 
 
 def deck(models, netlist, code, cell="amplifier", wave="recovery.wave", solver=measure.SPARSE):
-    conditions = [
-        solver,
-        f".temp {models.temp:g}",
-        f".param vdd={models.vdd:g}",
-        ".param " + " ".join(f"bit{bit}={value}" for bit, value in enumerate(measure.bits(code))),
-        f".param bench_vocm={measure.VOCM:g} bench_input_cm={measure.INPUT_CM:g} bench_ibias={measure.IBIAS:g}",
+    params = [
         f".param bench_load={measure.LOAD:g} beta={BETA:g} held_in={HELD_IN:g} over_in={OVER_IN:g}",
         f".param start={START:g} edge={EDGE:g} release={START + OVERLOAD:g}",
     ]
-    fields = {
-        "models": "\n".join(models.lines),
-        "conditions": "\n".join(conditions),
-        "instance": f".include {Path(netlist).resolve()}\n{measure.instance(netlist, cell)}",
-        "wave": wave,
-        "step": f"{STEP:g}",
-        "stop": f"{START + OVERLOAD + AFTER:g}",
-    }
+    fields = bench.transient_fields(models, netlist, code, cell, solver, params, wave, STEP, START + OVERLOAD + AFTER)
     return measure.fill(TEMPLATE, fields, "benches/recovery.py")
 
 
 def read_wave(path):
     """Time and output difference written by wrdata."""
-    data = measure.read_columns(path, "waveform", 2, least=10)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise measure.BenchError(f"{path}: time runs backwards")
-    return data[:, 0], data[:, 1]
+    return bench.read_wave(path, 2)
 
 
 def settle_time(time_points, vod, release, held, band=BAND):

@@ -29,32 +29,14 @@ SOLVERS = (measure.SPARSE, ".option reltol=1e-5")
 
 
 def deck(models, netlist, code, cell="amplifier", wave="supply_ramp.wave", solver=measure.SPARSE):
-    conditions = [
-        solver,
-        f".temp {models.temp:g}",
-        f".param vdd={models.vdd:g}",
-        ".param " + " ".join(f"bit{bit}={value}" for bit, value in enumerate(measure.bits(code))),
-        f".param bench_vocm={measure.VOCM:g} bench_input_cm={measure.INPUT_CM:g} bench_ibias={measure.IBIAS:g}",
-        f".param bench_load={measure.LOAD:g} beta={BETA:g}",
-        f".param ramp={RAMP:g} stop={RAMP + HOLD:g}",
-    ]
-    fields = {
-        "models": "\n".join(models.lines),
-        "conditions": "\n".join(conditions),
-        "instance": f".include {Path(netlist).resolve()}\n{measure.instance(netlist, cell)}",
-        "wave": wave,
-        "step": f"{STEP:g}",
-        "stop": f"{RAMP + HOLD:g}",
-    }
+    params = [f".param bench_load={measure.LOAD:g} beta={BETA:g}", f".param ramp={RAMP:g} stop={RAMP + HOLD:g}"]
+    fields = bench.transient_fields(models, netlist, code, cell, solver, params, wave, STEP, RAMP + HOLD)
     return measure.fill(TEMPLATE, fields, "benches/supply_ramp.py")
 
 
 def read_wave(path):
     """Time, output common mode and output difference written by wrdata."""
-    data = measure.read_columns(path, "waveform", 3, least=10)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise measure.BenchError(f"{path}: time runs backwards")
-    return data[:, 0], data[:, 1], data[:, 2]
+    return bench.read_wave(path, 3)
 
 
 def settle_time(time_points, cm, final, start=RAMP, band=BAND):

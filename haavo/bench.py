@@ -9,6 +9,8 @@ import tempfile
 import time
 from pathlib import Path
 
+import numpy as np
+
 from haavo import design, measure, predict, stage, tables
 
 # What a bench reports as a failed run, never as a figure
@@ -77,3 +79,37 @@ def trimmed_code(args, models, netlist, folder, init):
     note = (f"predicted latch code {prediction.latch} from the {prediction.source}, "
             f"in {time.perf_counter() - started:.1f} s")
     return prediction.trimmed, {"predicted_code": prediction.best, "trimmed_code": prediction.trimmed}, [note]
+
+
+# ------------------------------------------------------------------------------
+# Transient decks
+# ------------------------------------------------------------------------------
+def transient_fields(models, netlist, code, cell, solver, params, wave, step, stop):
+    """Fields of a transient deck of the amplifier at a code: the supply,
+    temperature, trim bits and bias conditions, then the bench's own .param
+    lines."""
+    conditions = [
+        solver,
+        f".temp {models.temp:g}",
+        f".param vdd={models.vdd:g}",
+        ".param " + " ".join(f"bit{bit}={value}" for bit, value in enumerate(measure.bits(code))),
+        f".param bench_vocm={measure.VOCM:g} bench_input_cm={measure.INPUT_CM:g} bench_ibias={measure.IBIAS:g}",
+        *params,
+    ]
+    return {
+        "models": "\n".join(models.lines),
+        "conditions": "\n".join(conditions),
+        "instance": f".include {Path(netlist).resolve()}\n{measure.instance(netlist, cell)}",
+        "wave": wave,
+        "step": f"{step:g}",
+        "stop": f"{stop:g}",
+    }
+
+
+def read_wave(path, columns):
+    """Columns of a wave written by wrdata, time first, which must not run backwards."""
+    data = measure.read_columns(path, "waveform", columns, least=10)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise measure.BenchError(f"{path}: time runs backwards")
+    return tuple(data[:, column] for column in range(columns))
+

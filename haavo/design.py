@@ -18,8 +18,9 @@ CAPACITOR_KINDS = ("cmim",)
 MIM_AREA = 1.5e-15
 MIM_EDGE = 40e-18
 
-# Narrowest MIM side (MIM.a) and largest MIM area (MIM.g, um2)
+# Narrowest MIM side (MIM.a), and least and largest MIM area (MIM.f, MIM.g, um2)
 MIM_MIN = 1.14
+MIM_MIN_AREA = 1.3
 MIM_MAX_AREA = 5625.0
 
 # Shortest drawn gate and narrowest finger of sg13_lv devices
@@ -97,9 +98,9 @@ def _capacitor(role, entry, path):
             raise DesignError(f"{where}: {name} must be a number in um, not {value!r}")
         if value < MIM_MIN:
             raise DesignError(f"{where}: {name} {value} is below the kit's least MIM side of {MIM_MIN} um")
-    if capacitor.w * capacitor.l > MIM_MAX_AREA:
-        raise DesignError(f"{where}: {capacitor.w} x {capacitor.l} um is above the kit's largest MIM of "
-                          f"{MIM_MAX_AREA:g} um2")
+    if not MIM_MIN_AREA - 1e-9 <= capacitor.w * capacitor.l <= MIM_MAX_AREA + 1e-9:
+        raise DesignError(f"{where}: {capacitor.w} x {capacitor.l} um is outside the kit's MIM area of "
+                          f"{MIM_MIN_AREA:g} to {MIM_MAX_AREA:g} um2")
     if not isinstance(capacitor.reason, str) or len(capacitor.reason.split()) < 3:
         raise DesignError(f"{where}: needs a reason of three words or more")
     return replace(capacitor, w=float(capacitor.w), l=float(capacitor.l))

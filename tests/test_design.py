@@ -128,14 +128,15 @@ def test_capacitor_loads_with_its_capacitance(tmp_path):
     ({"l": None}, "missing l"),
     ({"reason": '"short"'}, "reason"),
     ({"value": "3"}, "unknown keys"),
-    ({"w": "75.0", "l": "75.1"}, "largest MIM"),
+    ({"w": "75.0", "l": "75.1"}, "MIM area"),
+    ({"w": "1.14", "l": "1.14"}, "MIM area"),
 ])
 def test_bad_capacitor_fails(tmp_path, change, message):
     with pytest.raises(design.DesignError, match=message):
         design.load(write(tmp_path, one_capacitor(**change)))
 
 
-@pytest.mark.parametrize("w, l", [(1.14, 1.14), (75.0, 75.0)])
+@pytest.mark.parametrize("w, l", [(1.14, 1.145), (75.0, 75.0)])
 def test_least_and_largest_capacitor_pass(tmp_path, w, l):
     capacitor = design.load(write(tmp_path, one_capacitor(w=str(w), l=str(l))))["capacitors"]["cm_comp"]
     assert (capacitor.w, capacitor.l) == (w, l)

@@ -267,6 +267,13 @@ def test_capacitors_on_two_bottom_nets_fail():
         amplifier.draw(circuit.devices(), circuit.PORTS, capacitors=[first, replace(second, minus="vbp")])
 
 
+def test_capacitor_landing_outside_the_block_fails():
+    """Two MIMs of 75 um stack past the top of the rows, where no trunk runs."""
+    first, second = circuit.capacitors()
+    with pytest.raises(amplifier.LayoutError, match="outside the block|does not reach|does not run under"):
+        amplifier.draw(circuit.devices(), circuit.PORTS, capacitors=[replace(first, l=75.0), replace(second, l=75.0)])
+
+
 def test_capacitor_on_a_net_without_trunk_fails():
     first, _ = circuit.capacitors()
     with pytest.raises(amplifier.LayoutError, match="no Metal4 trunk"):

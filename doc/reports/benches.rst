@@ -323,7 +323,8 @@ trim bench with the MIMs at their spread corners (``--capacitors bcs`` or
      - 12.7 Mohm at least, no level latches (21 s)
    * - Slow and cold (ss, -40 C, 1.14 V)
      - latch bench, code 25
-     - @SS_COLD@
+     - no figure: every level latches (-34 to -62 Mohm), but only from
+       ngspice's transient operating point, which the bench refuses
    * - Low capacitors at ff_cold (cap_bcs)
      - trim bench
      - common-mode margin 63.8 degrees (limit 45)
@@ -331,9 +332,16 @@ trim bench with the MIMs at their spread corners (``--capacitors bcs`` or
      - trim bench
      - unity-gain frequency 5.50 MHz (limit 5), phase margin 66.0 degrees
 
-The slow and cold crossing fails for the reason that ff_cold does: the
-latch code falls about 11 codes from 27 to -40 C at ss (doc/reports/sizing.rst,
-Section 4), against a guard of 2. It stands in signoff/pending as
+The slow and cold crossing fails for the reason that ff_cold does: the latch
+code falls about 11 codes from 27 to -40 C at ss (doc/reports/sizing.rst,
+Section 4), against a guard of 2. Source stepping failed at every level there,
+with KLU and with the sparse solver, and with gmin stepping as well, so each
+run fell back to ngspice's transient operating point. The bench refuses such a
+run, because in a latched stage the transient operating point can settle on
+another of its solutions. The KLU runs with source stepping and with gmin
+stepping gave -45 to -62 and -34 to -58 Mohm over the seven levels. The sparse
+run with source stepping was stopped after 19 minutes in the transient
+operating point. The crossing stands in signoff/pending as
 project:crossings:ss_cold. The passives of the front end are not built, so
 their crossings are not run.
 

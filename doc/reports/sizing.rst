@@ -250,6 +250,44 @@ and 1.09, and at ff 0.93 and 1.05. Closing the drift needs a reference that
 follows VT times the small-signal conductance of the lower device at its own
 VX, and that is open (signoff/pending, project:dac:tracking_bias).
 
+A wider guard does not close the drift either. The sizing step's model was
+run with the guard set to 2, 6, 9 and 12 codes (haavo/size.py with
+trim.GUARD changed in a study run, Miller capacitors included), and gave the
+figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Guard (codes)
+     - tt, gain at mid-output / over the swing (dB)
+     - ss_hot (dB)
+     - ff_cold (dB)
+   * - 2 (this design)
+     - 73.6 / 59.5
+     - 56.7 / 48.3
+     - latched
+   * - 6
+     - 64.5 / 56.6
+     - 54.2 / 47.3
+     - latched
+   * - 9
+     - 61.1 / 54.9
+     - 52.7 / 46.7
+     - 75.2 / 58.5
+   * - 12
+     - 58.6 / 53.5
+     - 51.5 / 46.0
+     - 67.5 / 56.6
+
+A guard of 9 codes keeps ff_cold out of the latch, but leaves tt 1.1 and
+0.9 dB above the limits of 60 and 54 dB, where the 20 tt samples, which now
+meet both mismatch rows with 9.5 and 2.8 dB to spare, would spread across
+them, and it costs ss_hot 4 dB more. A guard of 12, which the plan's rule
+(the largest prediction error and drift) would give, fails tt. The guard
+therefore stays at 2, and the rows that ff_cold fails stand in
+signoff/pending.
+
 5. Gain over the swing at ss_hot
 --------------------------------
 

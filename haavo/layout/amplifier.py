@@ -524,7 +524,7 @@ def place_capacitors(layout, top, primitives, router, capacitors, height):
     cells = [primitives.draw_mim(layout, capacitor.w, capacitor.l) for capacitor in capacitors]
     first = trunks[capacitors[0].plus]
     y = first.bottom + TRUNK_MARGIN + ISLAND // 2 + ISLAND_GAP + primitives.MIM_METAL5
-    sheets, islands, placed = [], [], []
+    sheets, placed = [], []
     for capacitor, mim in zip(capacitors, cells):
         x = -(mim.mim.width() // 2) // 5 * 5
         trans = db.Trans(x, y)
@@ -554,7 +554,7 @@ def place_capacitors(layout, top, primitives, router, capacitors, height):
         island_y = (edge + sense * (ISLAND_GAP + ISLAND // 2)) // 5 * 5
         if not trunk.bottom + TRUNK_MARGIN <= island_y <= trunk.top - TRUNK_MARGIN:
             raise LayoutError(f"the Metal4 trunk of {capacitor.plus} does not reach its MIM's landing")
-        if not 0 <= island_y - ISLAND and island_y + ISLAND <= height:
+        if not (0 <= island_y - ISLAND and island_y + ISLAND <= height):
             raise LayoutError("a MIM landing falls outside the block")
         _square(top, layout, primitives.METAL5, x, island_y, ISLAND)
         _square(top, layout, VIA4, x, island_y, VIA4_SIZE)
