@@ -467,7 +467,7 @@ def figures(levels, response, failed=False):
 # One code
 # ------------------------------------------------------------------------------
 def run_code(models, netlist, code, temp, vdd, folder, full=True, init=None, cell="amplifier", stop=None,
-             with_loop=False):
+             with_loop=False, solvers=SOLVERS):
     """Levels at one code, and with full also the mid-level open-loop response,
     and with with_loop the closed-loop probe's values as a third item. Without
     full the run stops at the first latching level, unless stop is False."""
@@ -475,7 +475,7 @@ def run_code(models, netlist, code, temp, vdd, folder, full=True, init=None, cel
     name = f"{kind}_code{code:02d}_{temp:g}C_{vdd:g}V"
     response = f"{name}.response"
     log = simulate_with(lambda solver: deck(models, netlist, code, temp, vdd, full, response, cell, solver, stop=stop),
-                        folder, name, temp, init)
+                        folder, name, temp, init, solvers)
     levels = parse_levels(log, full)
     if with_loop:
         if not full:

@@ -389,3 +389,13 @@ past the bench's 15 minutes in a sign-off run. The prediction's model search
 brackets the latch code in steps that double from the process's code, which
 took tt sample 1 (6 codes from its process) from 11 to 6 solves of the model
 and from 18.6 to 6.8 s.
+
+A clean-clone run of .ci/run at ba471a9 under ``taskset -c 0,1`` took 50 min
+24 s: 7 min 35 s of pytest, 39 min of the specification's checks (trim bench
+17 min, latch bench 19 min) and 57 s of faults. The run at bad3465, with KLU
+and without the later changes, took 49 min 51 s. Before KLU a run on two cores
+(at bec50a8, beside another run on the other six) had started only 3 of the
+latch bench's 60 runs after 64 minutes. At ba471a9 one test of the model
+against the schematic took 175 s of the pytest time, because every deck of its
+ideal tail source failed source stepping with both solvers. It now starts with
+ngspice's gmin stepping and takes 24 s.
