@@ -686,8 +686,11 @@ reviewer with no part in it, with runs on the schematic and on the extracted
 netlist of a sign-off run at tt (code 28), ss_hot (code 25) and ff_cold
 (code 30). The review broke the loop a second time at the gates of the four
 sense devices, stepped a common-mode current of 1 uA a side into the outputs,
-and extracted the layout with and without the MIMs. Its findings and the
-cases of the change are listed in the following table.
+and extracted the layout with and without the MIMs. The capacitor corners of
+the benches, the prediction's passing over the MIMs, the doubling search of
+the model and the recovery bench's start from the model's nodes came later
+and were not part of that review. Its findings and the cases of the change
+are listed in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -399,3 +399,28 @@ latch bench's 60 runs after 64 minutes. At ba471a9 one test of the model
 against the schematic took 175 s of the pytest time, because every deck of its
 ideal tail source failed source stepping with both solvers. It now starts with
 ngspice's gmin stepping and takes 24 s.
+
+At e08d45e the same two-core run took 41 min 41 s: 4 min 13 s of pytest,
+33 min of the specification's checks and 67 s of faults. Each bench run on the
+extracted netlist took the time in the following table in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench
+     - Runs
+     - Median (s)
+     - Range (s)
+   * - Trim
+     - 23
+     - 72
+     - 64 to 109
+   * - Latch
+     - 60
+     - 19
+     - 15 to 111
+   * - Recovery
+     - 3
+     - 94
+     - 91 to 110
