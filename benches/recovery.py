@@ -26,14 +26,12 @@ STEP       = 20e-9
 BAND       = 0.01
 RAIL_SHARE = 0.8
 
-# The transient runs on the sparse solver: with KLU it stopped within the first
-# femtoseconds on the extracted netlist (timestep too small at ibias) at tt and
-# ff_cold. The first solver starts Newton from the model's operating point at
-# the held output, because at ff_cold source stepping failed and ngspice's
-# transient operating point then ran for minutes; from the model's nodes the
-# operating point took 10 s there, to the same output within 1e-7.
+# The first solver starts Newton from the model's operating point at the held
+# output, because at ff_cold source stepping failed and ngspice's transient
+# operating point then ran for minutes; from the model's nodes the operating
+# point took 10 s there, to the same output within 1e-7.
 GUESSED = ".option reltol=1e-5 gminsteps=0 srcsteps=100"
-SOLVERS = (measure.SPARSE, ".option reltol=1e-5")
+SOLVERS = bench.TRANSIENT_SOLVERS
 
 
 def solvers(models, netlist, code, cell="amplifier"):
@@ -69,21 +67,9 @@ def settle_time(time_points, vod, release, held, band=BAND):
     edge is interpolated."""
     if not held:
         raise measure.BenchError("the held output is zero, so the band has no width")
-    limit = band * abs(held)
-    outside = np.abs(vod - held) > limit
-    after = time_points >= release
-    if not after.any():
+    if not (time_points >= release).any():
         raise measure.BenchError("the run ends before the release")
-    if outside[-1]:
-        return None
-    late = np.nonzero(outside & after)[0]
-    if len(late) == 0:
-        return 0.0
-    last = late[-1]
-    first_error, second_error = abs(vod[last] - held) - limit, abs(vod[last + 1] - held) - limit
-    share = first_error / (first_error - second_error)
-    crossing = time_points[last] + share * (time_points[last + 1] - time_points[last])
-    return max(crossing - release, 0.0)
+    return bench.settle_time(time_points, vod, release, held, band * abs(held))
 
 
 def recovery_figures(time_points, vod, held_op, vdd):

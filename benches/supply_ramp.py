@@ -23,11 +23,6 @@ WINDOW = 10e-6
 BAND   = 2e-3
 RIPPLE = 2 * BAND
 
-# The transient runs on the sparse solver, as in the recovery bench, because
-# with KLU it stopped within the first femtoseconds on the extracted netlist.
-SOLVERS = (measure.SPARSE, ".option reltol=1e-5")
-
-
 def deck(models, netlist, code, cell="amplifier", wave="supply_ramp.wave", solver=measure.SPARSE):
     params = [f".param bench_load={measure.LOAD:g} beta={BETA:g}", f".param ramp={RAMP:g} stop={RAMP + HOLD:g}"]
     fields = bench.transient_fields(models, netlist, code, cell, solver, params, wave, STEP, RAMP + HOLD)
@@ -40,19 +35,9 @@ def read_wave(path):
 
 
 def settle_time(time_points, cm, final, start=RAMP, band=BAND):
-    """Time from start until cm stays within band of final. The last crossing
-    of the band's edge is interpolated."""
-    outside = np.abs(cm - final) > band
-    late = np.nonzero(outside & (time_points >= start))[0]
-    if len(late) == 0:
-        return 0.0
-    last = late[-1]
-    if last == len(cm) - 1:
-        return None
-    first_error, second_error = abs(cm[last] - final) - band, abs(cm[last + 1] - final) - band
-    share = first_error / (first_error - second_error)
-    crossing = time_points[last] + share * (time_points[last + 1] - time_points[last])
-    return max(crossing - start, 0.0)
+    """Time from start until cm stays within band of final, or None where it is
+    outside at the end of the run."""
+    return bench.settle_time(time_points, cm, start, final, band)
 
 
 def ramp_figures(time_points, cm, vod):
@@ -87,7 +72,7 @@ def main(argv=None):
         code, figures, notes = bench.trimmed_code(args, models, netlist, folder, init)
         name = f"supply_ramp_code{code:02d}_{models.temp:g}C_{models.vdd:g}V"
         measure.simulate_with(lambda solver: deck(models, netlist, code, args.cell, f"{name}.wave", solver), folder,
-                              name, models.temp, init, SOLVERS)
+                              name, models.temp, init, bench.TRANSIENT_SOLVERS)
         found, more = ramp_figures(*read_wave(Path(folder) / f"{name}.wave"))
         figures |= found
         notes += more

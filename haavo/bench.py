@@ -84,6 +84,12 @@ def trimmed_code(args, models, netlist, folder, init):
 # ------------------------------------------------------------------------------
 # Transient decks
 # ------------------------------------------------------------------------------
+# Transients run on the sparse solver: with KLU the recovery transient stopped
+# within the first femtoseconds on the extracted netlist (timestep too small at
+# ibias) at tt and ff_cold.
+TRANSIENT_SOLVERS = (measure.SPARSE, ".option reltol=1e-5")
+
+
 def transient_fields(models, netlist, code, cell, solver, params, wave, step, stop):
     """Fields of a transient deck of the amplifier at a code: the supply,
     temperature, trim bits and bias conditions, then the bench's own .param
@@ -113,3 +119,19 @@ def read_wave(path, columns):
         raise measure.BenchError(f"{path}: time runs backwards")
     return tuple(data[:, column] for column in range(columns))
 
+
+def settle_time(time_points, values, start, final, limit):
+    """Time from start until values stay within limit of final, or None where
+    they are outside at the end of the run. The last crossing of the band's
+    edge is interpolated."""
+    outside = np.abs(values - final) > limit
+    if outside[-1]:
+        return None
+    late = np.nonzero(outside & (time_points >= start))[0]
+    if len(late) == 0:
+        return 0.0
+    last = late[-1]
+    first_error, second_error = abs(values[last] - final) - limit, abs(values[last + 1] - final) - limit
+    share = first_error / (first_error - second_error)
+    crossing = time_points[last] + share * (time_points[last + 1] - time_points[last])
+    return max(crossing - start, 0.0)
