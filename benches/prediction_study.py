@@ -20,8 +20,8 @@ from haavo import measure, predict, trim  # noqa: E402
 from haavo import design as design_file  # noqa: E402
 from haavo.views.spice import NETLIST as SCHEMATIC  # noqa: E402
 
-FIELDS = ("process", "seed", "predicted_latch", "found_latch", "code_error_lsb", "predict_s", "op_s", "search_s",
-          "search_codes", "failure")
+FIELDS = ("process", "seed", "predicted_latch", "found_latch", "code_error_signed_lsb", "predict_s", "op_s",
+          "search_s", "search_codes", "failure")
 
 
 def seeds(text):
@@ -63,7 +63,7 @@ def one(job):
     if search.latch is None:
         return row | {"failure": f"search: {search.failure}"}
     row["found_latch"] = search.latch
-    row["code_error_lsb"] = predict.error_lsb(prediction.best, search.best)
+    row["code_error_signed_lsb"] = predict.error_lsb(prediction.best, search.best)
     return row
 
 

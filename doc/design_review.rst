@@ -538,11 +538,14 @@ the following table.
        meets them, and code_error_lsb is listed in as_printed so that signoff
        takes its sign as printed.
      - minor
-     - None in the rows, which are the specification's. A low prediction sets
-       the trimmed code further from the latch, which is the safe side, and
-       the report counts errors by size and lists every error that is not
-       zero.
-     - doc/reports/prediction.rst, Sections 2 and 3.
+     - Fixed in the bench, since the rows are the specification's. The trim
+       bench prints code_error_lsb as the size of the error and the signed
+       error as code_error_signed_lsb, which takes its place in as_printed, so
+       the rows hold the error within one LSB either way.
+     - tests/test_trim.py: errors of -2 to +2 printed by size and by sign,
+       and errors of -2 and +2 past the max of both rows, read from
+       signoff/amplifier.limits.toml, while -1 and +1 meet it. No sign-off
+       was run for this fix.
    * - 42
      - Every error seen is -1 or 0. One threshold shift a device, read at code
        63, folds the mobility mismatch into the threshold, and on the

@@ -121,6 +121,25 @@ class Report:
     levels: list = field(default_factory=list)
 
 
+def search_figures(search):
+    """Codes of a search and its code error, as the bench prints them. The rows
+    hold code_error_lsb, the size of the error; code_error_signed_lsb keeps
+    its sign."""
+    for name in ("latch", "predicted"):
+        value = getattr(search, name)
+        if value is not None and (isinstance(value, bool) or not isinstance(value, int)):
+            raise measure.BenchError(f"the {name} code is {value!r}, not a whole number")
+
+    figures = {}
+    for name in ("latch", "best", "predicted", "trimmed"):
+        if (value := getattr(search, name)) is not None:
+            figures[f"{name}_code"] = value
+    if search.error is not None:
+        figures["code_error_lsb"]        = abs(search.error)
+        figures["code_error_signed_lsb"] = search.error
+    return figures
+
+
 def latch_test(models, netlist, folder, init, cell, temp):
     def latches(candidate):
         levels, _ = measure.run_code(models, netlist, candidate, temp, measure.TRIM_VDD, folder,
@@ -151,11 +170,7 @@ def trim_and_measure(netlist, models, folder, init=None, cell="amplifier", code=
         if search.failure:
             failed = True
             report.notes.append(f"trim search failed: {search.failure}; measured at code {search.measured}")
-        for name in ("latch", "best", "predicted", "trimmed"):
-            if (value := getattr(search, name)) is not None:
-                report.figures[f"{name}_code"] = value
-        if search.error is not None:
-            report.figures["code_error_lsb"] = search.error
+        report.figures |= search_figures(search)
         code = search.measured
     else:
         report.figures["code"] = code

@@ -2,6 +2,9 @@
 # test_trim.py
 # Latch search, trim codes and mismatch sampling
 # ==============================================================================
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from haavo import measure, trim
@@ -119,6 +122,63 @@ def test_codes_of_a_predicted_search():
 
 def test_guard_of_two():
     assert trim.GUARD == 2
+
+
+# ------------------------------------------------------------------------------
+# Printed code error
+# ------------------------------------------------------------------------------
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "amplifier.limits.toml"
+
+
+def predicted_figures(error):
+    """The bench's figures for an edge at code 34 and a predicted latch code
+    error codes away from it, searched as the bench searches."""
+    predicted = 34 + error
+    search = trim.find_latch(stage(34)[0], start=predicted, widen=False, predicted=predicted - 1)
+    assert search.failure == ""
+    return trim.search_figures(search)
+
+
+def row_max(name):
+    with LIMITS.open("rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    assert rows[name]["figure"] == "trim.code_error_lsb" and "min" not in rows[name]
+    return rows[name]["max"]
+
+
+@pytest.mark.parametrize("error, size", [(-2, 2), (-1, 1), (0, 0), (1, 1), (2, 2)])
+def test_code_error_is_printed_by_size_and_by_sign(error, size):
+    figures = predicted_figures(error)
+    assert (figures["best_code"], figures["predicted_code"]) == (33, 33 + error)
+    assert figures["code_error_lsb"] == size
+    assert figures["code_error_signed_lsb"] == error
+    assert all(type(value) is int for value in figures.values())
+
+
+@pytest.mark.parametrize("name", ["trim_prediction", "trim_prediction_mismatch"])
+@pytest.mark.parametrize("error, meets", [(-2, False), (-1, True), (0, True), (1, True), (2, False)])
+def test_rows_hold_the_error_either_way(name, error, meets):
+    assert (predicted_figures(error)["code_error_lsb"] <= row_max(name)) is meets
+
+
+def test_search_without_a_prediction_prints_no_code_error():
+    figures = trim.search_figures(trim.find_latch(stage(34)[0]))
+    assert figures == {"latch_code": 34, "best_code": 33, "trimmed_code": 31}
+
+
+def test_missed_search_prints_no_code_error():
+    search = trim.find_latch(stage(40)[0], start=32, widen=False, predicted=31)
+    assert search.failure
+    assert trim.search_figures(search) == {"predicted_code": 31, "trimmed_code": 31 - trim.GUARD}
+
+
+@pytest.mark.parametrize("name, value", [("predicted", 33.0), ("predicted", "33"), ("predicted", True),
+                                         ("latch", 34.0), ("latch", False)])
+def test_code_that_is_not_whole_fails(name, value):
+    search = trim.find_latch(stage(34)[0], start=34, widen=False, predicted=33)
+    setattr(search, name, value)
+    with pytest.raises(measure.BenchError, match="not a whole number"):
+        trim.search_figures(search)
 
 
 # ------------------------------------------------------------------------------

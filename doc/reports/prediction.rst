@@ -34,10 +34,24 @@ the trimmed code from it (haavo/predict.py, ``python3 -m haavo predict``).
 The predicted best code is the predicted latch code less one, and the trimmed
 code is the predicted best code less the guard of 2. The trim bench then
 searches no more than four codes either side of the predicted latch code for
-the true one, prints the codes and code_error_lsb (predicted best less found
-best, signed), and measures every row at the trimmed code. A search that finds
-no edge within the four codes prints the miss, fails the gain figures, and
-prints no code error.
+the true one, prints the codes and the code error, and measures every row at
+the trimmed code. A search that finds no edge within the four codes prints the
+miss, fails the gain figures, and prints no code error.
+
+The code error is printed under two names, which are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Value
+   * - code_error_signed_lsb
+     - Predicted best code less the best code found
+   * - code_error_lsb
+     - Size of code_error_signed_lsb, held to at most 1 by the rows
+       trim_prediction and trim_prediction_mismatch
 
 The PSP model prints the terminal current at whichever terminal works as the
 drain, in the sense of an NMOS, so only its size is read, and the terminal
@@ -103,8 +117,9 @@ predicted exactly (31, 28 and 33 at tt, ss and ff).
 The clean-clone sign-off run at 3c9adda ran the trim bench on the extracted
 netlist (Magic, rc) at the three corners and on the 20 samples at tt (seeds 1
 to 20), each with the bench's own prediction and its search of four codes
-either side. Every run printed its code error. The corners are listed in the
-following table.
+either side. Every run printed its code error. That bench printed the signed
+error as code_error_lsb, before the name was given to its size, and the error
+is given signed here. The corners are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -170,9 +185,10 @@ code above the schematic's, so the wiring moves the latch by a part of a code
 that the model, which leaves the wiring out, does not see. Which part of the
 extraction does it was not found.
 
-The row trim_prediction bounds code_error_lsb from above only (at most 1),
-so an error of any size below zero meets it. This report therefore counts
-errors by size, and lists every one that is not zero.
+The rows trim_prediction and trim_prediction_mismatch hold the size of the
+error, so a prediction two codes low fails them as one two codes high does.
+This report gives every error with its sign, and lists every one that is not
+zero.
 
 5. Cost
 -------

@@ -37,7 +37,9 @@ The trim bench (benches/trim.py) predicts the latch code before it searches:
 from the model at a process corner, and from one operating point of the
 netlist under test for a mismatch sample. It sets the trimmed code from the
 prediction, looks for the true latch code no more than four codes either side,
-and prints predicted_code, best_code, trimmed_code and code_error_lsb. It also
+and prints predicted_code, best_code, trimmed_code, code_error_lsb (the size of
+the code error) and code_error_signed_lsb (the predicted best code less the best
+code found). It also
 measures the gain by a loop-gain probe and, at the corners, the phase margin of
 the common-mode loop. The latch bench (benches/latch.py) holds the seven output
 levels at the predicted trimmed code without a search, and the recovery bench
