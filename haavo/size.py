@@ -16,8 +16,12 @@ from haavo import design as design_file
 SIZED = BUILD / "design" / "amplifier.json"
 LIMITS = ROOT / "signoff" / "amplifier.limits.toml"
 FORMAT = 1
-EXTREMES = (-40.0, 125.0)
 BOLTZMANN_Q = 8.617333e-5
+
+# Drift grid: the code trimmed at 27 C and 1.2 V is held at every point
+GRID_PROCESSES = ("tt", "ss", "ff")
+GRID_TEMPS     = (-40.0, 27.0, 125.0)
+GRID_VDDS      = (1.14, 1.2, 1.26)
 
 # Rows of the specification that the model predicts, with the figure of the
 # trim bench that carries each
@@ -170,15 +174,9 @@ def corner_report(job):
     figures = stage.figures(points)
     middle = points[measure.MID]
     poles = sorted(middle.poles(), key=abs)
-    drift = {}
-    for temp in EXTREMES:
-        held = stage.latch_search(sizes, stage.Conditions(process, temp, measure.TRIM_VDD), folder=folder)
-        drift[f"latch_code_{temp:g}C"] = held.latch
-        drift[f"drift_{temp:g}C_codes"] = None if held.latch is None else held.latch - search.latch
     rising = [pole for point in points for pole in point.unstable()]
     currents = {name: abs(middle.element(name)[1]["id"]) * 1e6
-                for name in ("input_p", "top_upper_p", "load_lower_p", "tail_upper", "dac_diode", "track_replica",
-                             "cm_diode_upper")}
+                for name in ("input_p", "top_upper_p", "load_lower_p", "tail_upper", "dac_diode", "cm_diode_upper")}
     diode_element, diode = middle.element("dac_diode")
     lsb = abs(diode["id"]) / diode_element.fingers * sizes["sizes"]["dac_unit"].fingers
     dac = sizes.get("dac", {})
@@ -193,8 +191,107 @@ def corner_report(job):
         "poles_mhz": [[pole.real / 1e6, pole.imag / 1e6] for pole in poles[:6]],
         "rising_poles": len(rising),
         "currents_ua": currents,
-        **drift,
     }
+
+
+# ------------------------------------------------------------------------------
+# Drift of the latch code over the grid
+# ------------------------------------------------------------------------------
+def point_name(point):
+    return f"{point['process']} {point['temp']:g} C {point['vdd']:g} V"
+
+
+def grid_point(job):
+    """Latch code at one point of the grid, searched from the trim's latch code.
+    A point that the model cannot solve, or whose edge lies outside the DAC's
+    range, keeps its failure and no code."""
+    sizes, process, temp, vdd, start, folder = job
+    found = {"process": process, "temp": temp, "vdd": vdd, "latch_code": None, "drift_codes": None}
+    conditions = stage.Conditions(process, temp, vdd)
+    try:
+        search = trim.find_latch(lambda code: stage.latches(sizes, conditions, code, folder=folder), start=start)
+    except (stage.StageError, tables.TableError) as error:
+        return found | {"failure": f"unsolved: {error}"}
+    latch = search.latch
+    if latch is None or not search.checked.get(latch + 1, True):
+        return found | {"failure": f"unsolved: {search.failure}"}
+    found["latch_code"] = latch
+    if start is not None:
+        found["drift_codes"] = latch - start
+    return found
+
+
+def drift_grid(sizes, trims, folder=tables.FOLDER, workers=1):
+    """Latch code at every point of the grid against the latch code trimmed at
+    27 C and 1.2 V of the same process. trims maps process to that code, None
+    where the trim failed."""
+    jobs = [(sizes, process, temp, vdd, trims.get(process), folder)
+            for process in GRID_PROCESSES for temp in GRID_TEMPS for vdd in GRID_VDDS]
+    if workers > 1:
+        with ProcessPoolExecutor(workers) as pool:
+            points = list(pool.map(grid_point, jobs))
+    else:
+        points = [grid_point(job) for job in jobs]
+    for point in points:
+        if point["drift_codes"] is None and "failure" not in point:
+            point["failure"] = f"unsolved: no trimmed latch code of {point['process']}"
+    return points
+
+
+def drift_summary(points, guard):
+    """Worst drift down and up with their points, and the points past the
+    guard. An unsolved point counts as past the guard. This is the nominal
+    design's drift alone: the mismatch samples' own drift and the prediction's
+    error are the guard's other terms (benches/mismatch_study.py)."""
+    if not points:
+        raise SizeError("the drift grid holds no point")
+    solved = [point for point in points if point.get("drift_codes") is not None]
+    unsolved = [point for point in points if point.get("drift_codes") is None]
+    for point in solved:
+        if isinstance(point["drift_codes"], bool) or not isinstance(point["drift_codes"], int):
+            raise SizeError(f"drift at {point_name(point)} is {point['drift_codes']!r}, not a whole number of codes")
+    down = min(solved, key=lambda point: point["drift_codes"]) if solved else None
+    up = max(solved, key=lambda point: point["drift_codes"]) if solved else None
+    past = [point_name(point) for point in solved if abs(point["drift_codes"]) > guard]
+    past += [point_name(point) for point in unsolved]
+    return {
+        "guard_codes": guard,
+        "worst_down": None if down is None else {"codes": down["drift_codes"], "at": point_name(down)},
+        "worst_up": None if up is None else {"codes": up["drift_codes"], "at": point_name(up)},
+        "unsolved": [{"at": point_name(point), "failure": point.get("failure", "")} for point in unsolved],
+        "past_guard": past,
+        "within_guard": not past,
+        "points": points,
+    }
+
+
+def drift_lines(summary):
+    """The drift table for the terminal, one row a process."""
+    columns = [(temp, vdd) for temp in GRID_TEMPS for vdd in GRID_VDDS]
+    lines = ["latch-code drift from 27 C, 1.2 V with the code held (codes)",
+             "process " + "".join(f"{temp:>5g}C/{vdd:<5g}" for temp, vdd in columns)]
+    for process in GRID_PROCESSES:
+        cells = []
+        for temp, vdd in columns:
+            found = [point for point in summary["points"]
+                     if (point["process"], point["temp"], point["vdd"]) == (process, temp, vdd)]
+            if not found:
+                cells.append(f"{'missing':>12}")
+            elif found[0]["drift_codes"] is None:
+                cells.append(f"{'unsolved':>12}")
+            else:
+                cells.append(f"{found[0]['drift_codes']:>+12d}")
+        lines.append(f"{process:8}" + "".join(cells))
+    for name in ("worst_down", "worst_up"):
+        worst = summary[name]
+        words = name.replace("_", " ")
+        lines.append(f"{words}: none solved" if worst is None else f"{words}: {worst['codes']:+d} codes at {worst['at']}")
+    for point in summary["unsolved"]:
+        lines.append(f"unsolved at {point['at']}: {point['failure']}")
+    verdict = "within" if summary["within_guard"] else "past"
+    lines.append(f"nominal drift {verdict} the guard of {summary['guard_codes']} codes"
+                 + ("" if summary["within_guard"] else f" at {', '.join(summary['past_guard'])}"))
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -208,10 +305,10 @@ def run(design_path=design_file.DESIGN, limits_path=LIMITS, out=SIZED, folder=ta
     sized = design_file.load(design_path)
     corners, limits = specification(limits_path)
     circuit.devices(sized)
-    workers = workers or min(len(corners), os.cpu_count() or 1)
+    workers = workers or os.cpu_count() or 1
     jobs = [(sized, corner, folder) for corner in corners]
     if workers > 1:
-        with ProcessPoolExecutor(workers) as pool:
+        with ProcessPoolExecutor(min(workers, len(jobs))) as pool:
             reports = list(pool.map(corner_report, jobs))
     else:
         reports = [corner_report(job) for job in jobs]
@@ -219,9 +316,9 @@ def run(design_path=design_file.DESIGN, limits_path=LIMITS, out=SIZED, folder=ta
     if failures:
         raise SizeError("; ".join(failures))
     verdicts = judge({report["corner"]: report["figures"] for report in reports}, limits)
-    moves = [report[f"drift_{temp:g}C_codes"] for report in reports for temp in EXTREMES]
-    drift = None if None in moves else max(abs(move) for move in moves)
+    trims = {report["process"]: report["latch_code"] for report in reports}
     guard = trim.GUARD
+    drift = drift_summary(drift_grid(sized, trims, folder, workers), guard)
     data = {
         "format": FORMAT,
         "generated_by": "haavo/size.py from design/amplifier.toml and signoff/amplifier.limits.toml",
@@ -232,8 +329,7 @@ def run(design_path=design_file.DESIGN, limits_path=LIMITS, out=SIZED, folder=ta
         "capacitors": sizes_entry(sized["capacitors"]),
         "corners": reports,
         "verdicts": verdicts,
-        "largest_drift_codes": drift,
-        "drift_within_guard": drift is not None and drift <= guard,
+        "drift": drift,
     }
     try:
         text = json.dumps(data, indent=1, allow_nan=False, default=_plain)
@@ -258,7 +354,6 @@ def summary(data):
     for report in data["corners"]:
         figures = report["figures"]
         lines.append(f"{report['corner']:8} latch {report['latch_code']:2} trimmed {report['trimmed_code']:2}  "
-                     f"drift -40 C {report['drift_-40C_codes']}, 125 C {report['drift_125C_codes']}  "
                      f"mid {figures['gain_mid_db']:.1f} dB  swing {figures['gain_swing_db']:.1f} dB  "
                      f"ugf {figures['ugf_mhz']:.1f} MHz  pm {figures['phase_margin_deg']:.1f}  "
                      f"supply {figures['supply_ua']:.1f} uA  cm {figures['cm_error_mv']:.1f} mV")
@@ -266,5 +361,5 @@ def summary(data):
         bound = f"at least {verdict['min']:g}" if "min" in verdict else f"at most {verdict['max']:g}"
         lines.append(f"{row:22} {verdict['value']:10.4g} ({bound}) at {verdict['at']:8} "
                      f"{'met' if verdict['met'] else 'NOT MET'}")
-    lines.append(f"largest latch-code drift {data['largest_drift_codes']} codes against a guard of {data['guard_codes']}")
+    lines += drift_lines(data["drift"])
     return lines

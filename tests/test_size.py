@@ -139,3 +139,71 @@ def test_written_gain_follows_the_bench(tmp_path, written):
     levels, _ = measure.run_code(models, netlist, tt["trimmed_code"], 27.0, 1.2, tmp_path)
     assert max(level.supply for level in levels) * 1e6 == pytest.approx(tt["figures"]["supply_ua"], rel=0.01)
     assert levels[0].rout / 1e6 == pytest.approx(tt["levels"][0]["rout_mohm"], rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Drift grid
+# ------------------------------------------------------------------------------
+def point(process, temp, vdd, drift, latch=30):
+    return {"process": process, "temp": temp, "vdd": vdd, "latch_code": None if drift is None else latch + drift,
+            "drift_codes": drift}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_drift_whatever_the_order(reverse):
+    points = [point("tt", 27.0, 1.2, 0), point("ss", -40.0, 1.14, -2), point("ff", 125.0, 1.26, 1),
+              point("tt", 125.0, 1.14, 2), point("ss", 27.0, 1.26, -1)]
+    summary = size.drift_summary(points[::-1] if reverse else points, 2)
+    assert summary["worst_down"] == {"codes": -2, "at": "ss -40 C 1.14 V"}
+    assert summary["worst_up"] == {"codes": 2, "at": "tt 125 C 1.14 V"}
+
+
+@pytest.mark.parametrize("drift, within", [(-2, True), (2, True), (-3, False), (3, False)])
+def test_drift_just_inside_and_past_the_guard(drift, within):
+    summary = size.drift_summary([point("tt", 27.0, 1.2, 0), point("ff", -40.0, 1.26, drift)], 2)
+    assert summary["within_guard"] is within
+    assert summary["past_guard"] == ([] if within else ["ff -40 C 1.26 V"])
+
+
+def test_unsolved_point_counts_past_the_guard():
+    unsolved = point("ss", -40.0, 1.14, None) | {"failure": "unsolved: no operating point"}
+    summary = size.drift_summary([point("tt", 27.0, 1.2, 0), unsolved], 2)
+    assert not summary["within_guard"]
+    assert summary["past_guard"] == ["ss -40 C 1.14 V"]
+    assert summary["worst_down"]["codes"] == 0
+    lines = size.drift_lines(summary)
+    assert any("unsolved" in line and line.startswith("ss") for line in lines)
+    assert any(line.startswith("unsolved at ss -40 C 1.14 V: unsolved: no operating point") for line in lines)
+
+
+@pytest.mark.parametrize("points", [[], [point("tt", 27.0, 1.2, 0) | {"drift_codes": 1.5}],
+                                    [point("tt", 27.0, 1.2, 0) | {"drift_codes": "2"}]])
+def test_garbled_drift_grid_fails(points):
+    with pytest.raises(size.SizeError):
+        size.drift_summary(points, 2)
+
+
+def test_grid_point_that_does_not_solve_keeps_its_failure(monkeypatch):
+    def no_point(*args, **kwargs):
+        raise size.stage.StageError("no operating point at code 30")
+
+    monkeypatch.setattr(size.stage, "latches", no_point)
+    found = size.grid_point(({}, "ss", -40.0, 1.14, 30, None))
+    assert found["drift_codes"] is None and found["latch_code"] is None
+    assert found["failure"].startswith("unsolved: no operating point")
+
+
+def test_grid_point_without_a_trim_is_unsolved(monkeypatch):
+    monkeypatch.setattr(size.stage, "latches", lambda sizes, conditions, code, folder=None: code >= 25)
+    found = size.grid_point(({}, "tt", 125.0, 1.14, None, None))
+    assert found["latch_code"] == 25 and found["drift_codes"] is None
+    assert size.grid_point(({}, "tt", 125.0, 1.14, 27, None))["drift_codes"] == -2
+
+
+def test_written_design_holds_the_whole_grid(written):
+    points = written["drift"]["points"]
+    assert len(points) == len(size.GRID_PROCESSES) * len(size.GRID_TEMPS) * len(size.GRID_VDDS)
+    for report in written["corners"]:
+        trim_point = next(found for found in points if (found["process"], found["temp"], found["vdd"])
+                          == (report["process"], measure.TRIM_TEMP, measure.TRIM_VDD))
+        assert trim_point["drift_codes"] == 0
