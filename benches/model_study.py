@@ -25,7 +25,7 @@ def ideal_current_netlist(path, current):
     """The DAC's current leaves its compliance as a tanh of the headroom to vdd,
     because a stiff source drives ccs far past the rails during source stepping."""
     devices = [device for device in circuit.devices()
-               if device.group not in ("dac", "dac_switch") or device.name == "dac_diode"]
+               if device.group not in ("dac", "dac_switch") or device.name.startswith("dac_diode")]
     text = spice.netlist(devices).replace(".ends amplifier", f"Bcross vdd ccs i = {current:.9g} * tanh(v(vdd, ccs) / 0.025)\n.ends amplifier")
     Path(path).write_text(text)
     return path

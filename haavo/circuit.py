@@ -8,6 +8,7 @@ from haavo import design as design_file
 
 BITS = 6
 PORTS = ["inp", "inn", "outp", "outn", "vocm", "ibias", *(f"trim[{bit}]" for bit in range(BITS)), "vdd", "vss"]
+REFERENCES = ("top_copy", "replica_multiplier", "ibias_copy")
 GROUPS = ("input", "tail", "load", "top", "cross", "dac", "dac_switch", "cm", "bias", "logic")
 
 
@@ -79,17 +80,37 @@ def devices(design=None):
     add("pbias_lower", "pbias_lower", "bias", "pbx", "vbp", "vdd")
     add("pbias_upper", "pbias_upper", "bias", "vbp", "vbp", "pbx")
 
-    # tracking bias of the DAC: a beta multiplier whose resistor is a replica
-    # of the lower load device, gate at cmfb like the load
-    add("track_diode", "track_diode", "bias", "tna", "tna", "vss")
-    add("track_ratio", "track_ratio", "bias", "vbt", "tna", "tns")
-    add("track_replica", "track_replica", "bias", "tns", "cmfb", "vss")
-    add("track_mirror", "track_mirror", "bias", "tna", "vbt", "vdd")
+    # reference of the DAC
+    dac = design.get("dac", {})
+    reference = dac.get("reference", "replica_multiplier")
+    if reference not in REFERENCES:
+        raise design_file.DesignError(f"dac reference {reference!r} is not one of {', '.join(REFERENCES)}")
+    if reference == "top_copy":
+        # one finger of each top-source device from vbp, so the DAC follows the top current
+        fingers = dac.get("reference_fingers", 1)
+        add("top_lower", "ref_top_lower", "bias", "rtx", "vbp", "vdd", fingers=fingers)
+        add("top_upper", "ref_top_upper", "bias", "rtc", "vbp", "rtx", fingers=fingers)
 
-    # start-up of the multiplier: su rises while tna is low and pulls vbt down
-    add("start_load", "start_load", "bias", "su", "vbp", "vdd")
-    add("start_sense", "start_sense", "bias", "su", "tna", "vss")
-    add("start_kick", "start_kick", "bias", "vbt", "su", "vss")
+        # cascoded NMOS mirror into the DAC diode, so the mirror's drain
+        # follows the diode's and not the supply
+        add("ref_cascode", "ref_cascode_diode", "bias", "rtc", "rtc", "rtd")
+        add("ref_diode", "ref_diode", "bias", "rtd", "rtd", "vss")
+        add("ref_mirror", "ref_mirror", "bias", "rtm", "rtd", "vss")
+        add("ref_cascode", "ref_cascode", "bias", "vbt", "rtc", "rtm")
+    elif reference == "ibias_copy":
+        add("ref_mirror", "ref_mirror", "bias", "vbt", "ibias", "vss")
+    else:
+        # beta multiplier whose resistor is a replica of the lower load device,
+        # gate at cmfb like the load
+        add("track_diode", "track_diode", "bias", "tna", "tna", "vss")
+        add("track_ratio", "track_ratio", "bias", "vbt", "tna", "tns")
+        add("track_replica", "track_replica", "bias", "tns", "cmfb", "vss")
+        add("track_mirror", "track_mirror", "bias", "tna", "vbt", "vdd")
+
+        # start-up of the multiplier: su rises while tna is low and pulls vbt down
+        add("start_load", "start_load", "bias", "su", "vbp", "vdd")
+        add("start_sense", "start_sense", "bias", "su", "tna", "vss")
+        add("start_kick", "start_kick", "bias", "vbt", "su", "vss")
 
     # input pair and tail
     add("tail_lower", "tail_lower", "tail", "tx", "vbp", "vdd")
@@ -109,8 +130,7 @@ def devices(design=None):
         add("cross", f"cross_{side}", "cross", f"x{side}", f"x{other}", "ccs")
 
     # trim DAC
-    add("dac_diode", "dac_diode", "dac", "vbt", "vbt", "vdd")
-    dac = design.get("dac", {})
+    repeated("dac_diode", "dac_diode", "dac", "vbt", "vbt", "vdd")
     for index in range(dac.get("base_count", 0)):
         add("dac_unit", f"dac_base{index}", "dac", "ccs", "vbt", "vdd", fingers=dac.get("base_fingers", 1))
     for bit in range(BITS):

@@ -3,9 +3,9 @@
 # Common-mode loop gain by a probe at cmfb
 # ==============================================================================
 # The loop is broken between the common-mode amplifier, with its diode, and the
-# gates that cmfb drives: both load devices of each side and the tracking
-# bias's replica, whose current reaches the outputs through the DAC and the
-# cross pair. A copy of the netlist under test moves those gates to a node of
+# gates that cmfb drives: both load devices of each side, and the replica
+# multiplier's resistor where the DAC is referred to it, whose current reaches
+# the outputs through the DAC and the cross pair. A copy of the netlist under test moves those gates to a node of
 # their own, joined to cmfb by a zero-volt source, with a current source at the
 # same node. One AC run injects a voltage and one a current, and the loop gain
 # follows from both by Middlebrook's general form, so the loading on either

@@ -26,7 +26,7 @@ OFF_CURRENT = 1e-9
 START = {
     "ibias": 0.45, "vbp": 0.5, "pbx": 0.96, "tx": 0.96, "tail": 0.7, "xp": 0.09, "xn": 0.09,
     "tp": 0.98, "tn": 0.98, "ccs": 0.5, "vbt": 0.55, "cmfb": 0.4, "cmq": 0.6, "cmr": 0.4,
-    "cmx": 0.96, "cmy": 0.05, "tna": 0.3, "tns": 0.06, "su": 0.05,
+    "cmx": 0.96, "cmy": 0.05, "tna": 0.3, "tns": 0.06, "su": 0.05, "rtx": 0.98, "rtd": 0.3, "rtc": 0.65, "rtm": 0.3,
 }
 
 
@@ -85,7 +85,7 @@ def elements(design, code, vdd, cross_current=None, shifts=None):
     for device in circuit.devices(design):
         if device.group == "logic":
             continue
-        if cross_current is not None and device.group in ("dac", "dac_switch") and device.name != "dac_diode":
+        if cross_current is not None and device.group in ("dac", "dac_switch") and not device.name.startswith("dac_diode"):
             continue
         geometry = tables.Geometry(device.kind, device.finger_w, device.l)
         key = (geometry, device.d, device.g, device.s, device.b)

@@ -9,7 +9,7 @@ from haavo import measure
 
 LOWEST  = 0
 HIGHEST = 2 ** measure.BITS - 1
-GUARD   = 2
+GUARD   = 4
 REACH   = 4
 
 

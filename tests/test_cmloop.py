@@ -70,7 +70,8 @@ def test_copy_moves_the_gates_of_the_loads(tmp_path):
     copy, driver = cmloop.probe_netlist(netlist, design_file.sized(), tmp_path / "probe.spice")
     text = copy.read_text()
     assert driver == "cmfb"
-    assert len([line for line in text.splitlines() if f" {cmloop.LOOP_NODE} " in line]) == 5 + 2
+    # four load gates and the two probes
+    assert len([line for line in text.splitlines() if f" {cmloop.LOOP_NODE} " in line]) == 4 + 2
     assert f"Vcmprobe {cmloop.LOOP_NODE} cmfb dc 0 ac 0" in text
     # the common-mode amplifier and its diode stay on the driving side
     assert any(line.startswith("Xcm_diode_upper cmfb cmfb") for line in text.splitlines())

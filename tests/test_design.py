@@ -94,13 +94,43 @@ def test_netlist_has_ports_and_no_multiplier():
     assert len(mos) == len(circuit.devices())
     assert all(re.search(r" sg13_lv_[np]mos w=\S+u l=\S+u ng=\d+$", line) for line in mos)
     assert sorted(line for line in instances if " cap_cmim " in line) == [
-        "Xcm_comp_n outn cmfb cap_cmim w=21u l=21u", "Xcm_comp_p outp cmfb cap_cmim w=21u l=21u"]
+        "Xcm_comp_n outn cmfb cap_cmim w=30u l=14.7u", "Xcm_comp_p outp cmfb cap_cmim w=30u l=14.7u"]
 
 
 def test_missing_role_fails():
     data = design.load()
     del data["sizes"]["cross"]
     with pytest.raises(design.DesignError, match="cross"):
+        circuit.devices(data)
+
+
+def test_top_source_copy_feeds_the_dac_diode():
+    data = design.load()
+    devices = {device.name: device for device in circuit.devices(data)}
+    fingers = data["dac"]["reference_fingers"]
+    assert devices["ref_top_lower"].fingers == devices["ref_top_upper"].fingers == fingers
+    assert (devices["ref_top_lower"].finger_w, devices["ref_top_lower"].l) == (data["sizes"]["top_lower"].finger_w,
+                                                                                data["sizes"]["top_lower"].l)
+    assert (devices["ref_top_upper"].g, devices["ref_top_upper"].d) == ("vbp", "rtc")
+    assert [(devices[name].d, devices[name].g, devices[name].s) for name in ("ref_cascode_diode", "ref_diode")] == [
+        ("rtc", "rtc", "rtd"), ("rtd", "rtd", "vss")]
+    assert [(devices[name].d, devices[name].g, devices[name].s) for name in ("ref_cascode", "ref_mirror")] == [
+        ("vbt", "rtc", "rtm"), ("rtm", "rtd", "vss")]
+    assert not [name for name in devices if name.startswith(("track_", "start_"))]
+
+
+def test_replica_multiplier_needs_its_devices():
+    data = design.load()
+    data["dac"] = dict(data["dac"], reference="replica_multiplier")
+    with pytest.raises(design.DesignError, match="track_diode"):
+        circuit.devices(data)
+
+
+@pytest.mark.parametrize("reference", ["nokit", "", "TOP_COPY"])
+def test_unknown_dac_reference_fails(reference):
+    data = design.load()
+    data["dac"] = dict(data["dac"], reference=reference)
+    with pytest.raises(design.DesignError, match="dac reference"):
         circuit.devices(data)
 
 

@@ -217,6 +217,23 @@ def test_amplifier_labels_every_port_on_metal():
     assert sum("_ring_" in name for name in names) == 2
 
 
+@pytest.mark.parametrize("width, height, fits", [(0.805, 0.8, False), (0.86, 0.8, False), (0.87, 0.8, True), (1.0, 0.6, False)])
+def test_tap_diffusion_against_act_d(width, height, fits):
+    """An ntap keeps 0.24 um inside its box, so 0.805 x 0.8 um leaves
+    0.325 x 0.32 um = 0.104 um2 of diffusion, under Act.d."""
+    area = primitives.tap_activ_area("ntap", width, height)
+    assert area == pytest.approx((width - 0.48) * (height - 0.48))
+    assert (area >= primitives.ACTIV_MIN_AREA) is fits
+
+
+def test_amplifier_has_no_diffusion_under_act_d():
+    layout, _ = amplifier.draw(circuit.devices(), circuit.PORTS, capacitors=circuit.capacitors())
+    top = layout.cell(amplifier.TOP)
+    diffusion = db.Region(top.begin_shapes_rec(layout.layer(1, 0))).merged()
+    small = [polygon.bbox() for polygon in diffusion.each() if polygon.area() * 1e-6 < primitives.ACTIV_MIN_AREA]
+    assert small == []
+
+
 # ------------------------------------------------------------------------------
 # MIM capacitors
 # ------------------------------------------------------------------------------
@@ -229,7 +246,8 @@ def test_miller_capacitors_sit_on_their_trunks():
     capacitors = circuit.capacitors()
     layout, router = amplifier.draw(circuit.devices(), circuit.PORTS, capacitors=capacitors)
     mims = list(region_of(layout, primitives.MIM).each())
-    assert sorted((mim.bbox().width(), mim.bbox().height()) for mim in mims) == [(21000, 21000)] * 2
+    drawn = [(round(capacitor.w * 1000), round(capacitor.l * 1000)) for capacitor in capacitors]
+    assert sorted((mim.bbox().width(), mim.bbox().height()) for mim in mims) == sorted(drawn)
     block = layout.cell(amplifier.TOP).bbox()
     assert all(mim.bbox().inside(block) for mim in mims)
 

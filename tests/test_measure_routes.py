@@ -153,33 +153,38 @@ def test_ammeter_gives_the_supply_current(run, tmp_path):
 def test_stand_in_trims_where_expected(fixture_run):
     _, _, report = fixture_run
     figures = report.figures
-    assert (figures["latch_code"], figures["best_code"], figures["trimmed_code"]) == (33, 32, 30)
+    assert (figures["latch_code"], figures["best_code"], figures["trimmed_code"]) == (33, 32, 32 - trim.GUARD)
 
 
 def test_stand_in_figures(fixture_run):
     _, _, report = fixture_run
     figures = report.figures
-    assert figures["rout_min_mohm"] == pytest.approx(50.0, rel=1e-3)
-    assert figures["gain_mid_db"] == pytest.approx(60.0, abs=0.01)
-    assert figures["gain_swing_db"] == pytest.approx(60.0, abs=0.01)
+
+    # 10 Mohm a side less code x 1 nS between the outputs, 20 uS of gm
+    rout = 1 / (50e-9 - report.code * 1e-9)
+    gain = 20 * math.log10(20e-6 * rout)
+    assert figures["rout_min_mohm"] == pytest.approx(rout / 1e6, rel=1e-3)
+    assert figures["gain_mid_db"] == pytest.approx(gain, abs=0.01)
+    assert figures["gain_swing_db"] == pytest.approx(gain, abs=0.01)
     assert figures["supply_ua"] == pytest.approx(40.0, rel=1e-4)
     assert figures["cm_mv_L1"] == pytest.approx(603.6, abs=0.01)
     assert figures["cm_error_mv"] == pytest.approx(3.6, abs=0.01)
 
-    # One pole at 1 / (2 pi 50 Mohm 0.5 pF) and one at 20 MHz
+    # One pole at 1 / (2 pi rout 0.5 pF) and one at 20 MHz
+    first = 1 / (2 * math.pi * rout * 0.5e-12)
     crossing = 20e6 * math.sqrt((math.sqrt(1 + 4 * (20e-6 / (2 * math.pi * 0.5e-12) / 20e6) ** 2) - 1) / 2)
     assert figures["ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
-    margin = 180 - math.degrees(math.atan(crossing / 6366.2) + math.atan(crossing / 20e6))
+    margin = 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / 20e6))
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.3)
     assert figures["latched_levels"] == 0 and figures["unheld_levels"] == 0
 
     # the loop-gain probe of a stage with a feedback factor of one gives its open-loop gain
-    assert figures["gain_probe_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["gain_probe_db"] == pytest.approx(gain, abs=0.01)
     assert figures["gain_method_gap_db"] < 0.01
 
 
 def test_stand_in_outer_level_resistance(fixture_run):
     _, _, report = fixture_run
-    outer = 1 / (5e-8 - 30e-9 * (1 + 1.5 * 0.36))
+    outer = 1 / (5e-8 - report.code * 1e-9 * (1 + 1.5 * 0.36))
     assert report.levels[0].rout == pytest.approx(outer, rel=1e-3)
     assert report.levels[6].rout == pytest.approx(outer, rel=1e-3)

@@ -13,8 +13,8 @@ import pytest
 from haavo import measure, model, tables
 from haavo.tables import Geometry
 
-LOAD_LOWER = Geometry("nmos", 0.7, 2.0)
-LOAD_UPPER = Geometry("nmos", 4.0, 4.0)
+LOAD_LOWER = Geometry("nmos", 3.0, 3.0)
+LOAD_UPPER = Geometry("nmos", 3.0, 3.0)
 CROSS      = Geometry("pmos", 2.0, 1.0)
 
 LOWER_FINGERS = 12

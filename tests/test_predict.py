@@ -238,7 +238,7 @@ def test_prediction_agrees_with_a_hand_calculation(design):
 
 
 def test_equation_3_gives_the_stage_output_resistance(design):
-    point = stage.solve(design, stage.Conditions("tt", 27.0, 1.2), 30, 0.4)
+    point = stage.solve(design, stage.Conditions("tt", 27.0, 1.2), 27, 0.4)
     assert predict.output_resistance(point) == pytest.approx(point.rout(), rel=1e-6)
     load, negative = point.negative_resistance()
     assert 0 < load < negative
@@ -247,7 +247,7 @@ def test_equation_3_gives_the_stage_output_resistance(design):
 def test_load_resistance_against_the_per_side_model(design):
     """At mid-output the load's Rout, with the cross pair's gm taken out of the
     matrix, is twice 1 / (Gtop + Gload) of one side with D of the load alone."""
-    point = stage.solve(design, stage.Conditions("tt", 27.0, 1.2), 30, measure.LEVELS[measure.MID])
+    point = stage.solve(design, stage.Conditions("tt", 27.0, 1.2), 27, measure.LEVELS[measure.MID])
     side = dataclasses.replace(point.stage().p, gm_cross=0.0)
     assert point.load_rout() == pytest.approx(2 / side.g_out, rel=1e-4)
     # with the pair in, the resistance is many times larger near the latch

@@ -4,6 +4,7 @@
 # ==============================================================================
 import importlib.util
 import math
+import os
 from dataclasses import replace
 import subprocess
 import sys
@@ -15,7 +16,7 @@ from haavo import ROOT, design, measure, stage, tables, trim
 from haavo.views import spice
 
 TT = stage.Conditions("tt", 27.0, 1.2)
-CODE = 28
+CODE = 24
 FF_COLD = stage.Conditions("ff", -40.0, 1.26)
 
 
@@ -167,15 +168,18 @@ def test_common_mode_loop_settles_when_cold(sizes):
     assert not [pole for pole in point.unstable() if pole.imag > 0], point.unstable()
 
 
-def test_first_cut_cmfb_diode_rings_up_when_cold(sizes):
+def test_first_cut_cmfb_diode_rings_up_when_cold(sizes, tmp_path):
     """The first cut's cmfb diode, one unit at one unit of standing current,
     put the cmfb pole below the common-mode loop's crossing (review case 24).
-    The first cut had no Miller capacitors."""
+    The first cut had no Miller capacitors. Its 0.7 um lower finger is no
+    longer a geometry of the design, so the test sweeps a table of its own."""
     first = dict(sizes["sizes"])
     for role in ("cm_bias_lower", "cm_bias_upper", "cm_diode_upper"):
         first[role] = replace(first[role], fingers=1)
     first["cm_diode_lower"] = replace(first["cm_diode_lower"], finger_w=0.7, fingers=1)
-    point = stage.solve(sizes | {"sizes": first, "capacitors": {}}, FF_COLD, 0, 0.6)
+    cut = sizes | {"sizes": first, "capacitors": {}}
+    tables.build(corners=("ff",), design=cut, folder=tmp_path, temps=(FF_COLD.temp,), out=open(os.devnull, "w"))
+    point = stage.solve(cut, FF_COLD, 0, 0.6, folder=tmp_path)
     assert point.rout() > 0
     pairs = [pole for pole in point.unstable() if pole.imag > 0]
     assert len(pairs) == 1 and 5e6 < pairs[0].imag < 20e6, point.unstable()
@@ -187,12 +191,25 @@ def test_latched_level_has_a_real_rising_pole(sizes):
     assert any(abs(pole.imag) < 1.0 for pole in point.unstable())
 
 
-@pytest.mark.parametrize("corner", [TT, stage.Conditions("ss", 125.0, 1.14), FF_COLD])
-def test_start_up_rests_once_the_multiplier_runs(sizes, corner):
-    point = stage.solve(sizes, corner, CODE, 0.6)
-    assert point.voltages["su"] < 0.05
-    assert point.element("start_kick")[1]["id"] < 1e-9
-    assert point.element("dac_diode")[1]["id"] > 0.1e-6
+def test_dac_follows_the_top_source_copy(sizes):
+    """The DAC diode takes the copy of the top source through a cascoded NMOS
+    mirror of one to one, so it carries the copy's current within 1 % at the
+    corners and at both supply ends. A unit source is the diode's current over
+    its fingers."""
+    conditions = (TT, stage.Conditions("ss", 125.0, 1.14), FF_COLD, stage.Conditions("tt", 27.0, 1.14),
+                  stage.Conditions("tt", 27.0, 1.26))
+    for corner in conditions:
+        point = stage.solve(sizes, corner, CODE, 0.6)
+        copied = point.element("ref_top_upper")[1]["id"]
+        top = point.element("top_upper_p")[1]["id"] / sizes["sizes"]["top_upper"].fingers
+        top *= sizes["dac"]["reference_fingers"]
+        diode = point.element("dac_diode")[1]["id"]
+        assert copied == pytest.approx(top, rel=0.03), corner
+        assert diode == pytest.approx(copied, rel=0.01), corner
+        assert point.voltages["rtm"] == pytest.approx(point.voltages["rtd"], abs=0.02), corner
+        unit = point.element("dac_base")[1]["id"] / (sizes["dac"]["base_count"] * sizes["dac"]["base_fingers"])
+        diode_units = sizes["sizes"]["dac_diode"].fingers * sizes["sizes"]["dac_diode"].instances
+        assert unit == pytest.approx(diode / diode_units, rel=0.05), corner
 
 
 def test_supply_follows_the_schematic(schematic, points):
@@ -210,15 +227,17 @@ def test_far_negative_x_conductance_reads_as_positive_resistance(sizes):
     """Past D = -(gm2 + gds2) the load's conductance turns positive again, so
     the output resistance alone would call a stage with a rising real pole at
     X latch-free (review case 30). The DAC's range stays short of it."""
-    point = stage.solve(sizes, stage.Conditions("ss", 27.0, 1.2), 0, 0.6, cross_current=11.5e-6)
+    conditions = stage.Conditions("ss", 27.0, 1.2)
+    point = stage.solve(sizes, conditions, 0, 0.6, cross_current=18e-6)
     assert point.rout() > 0
+    assert stage.solve(sizes, conditions, 63, 0.6).cross_current < 0.6 * 18e-6
     assert any(abs(pole.imag) < 1.0 for pole in point.unstable())
 
 
 def test_off_device_below_the_tables_must_carry_nothing():
     table = tables.load("tt", 27.0)
     voltages = {"d": 1.2, "g": -0.03, "s": 0.0, "b": 0.0}
-    quiet = stage.Element(tables.Geometry("nmos", 2.0, 2.0), 1, "d", "g", "s", "b", ["quiet"])
+    quiet = stage.Element(tables.Geometry("nmos", 3.0, 3.0), 1, "d", "g", "s", "b", ["quiet"])
     current, _, _ = stage._bias(table, quiet, voltages, strict=True)
     assert 0 <= current < stage.OFF_CURRENT
     loud = stage.Element(tables.Geometry("nmos", 0.5, 0.13), 2000, "d", "g", "s", "b", ["loud"])

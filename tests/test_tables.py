@@ -12,7 +12,7 @@ import pytest
 from haavo import ROOT, tables
 from haavo.tables import Geometry, TableError
 
-LOAD  = Geometry("nmos", 0.7, 2.0)
+LOAD  = Geometry("nmos", 3.0, 3.0)
 CROSS = Geometry("pmos", 2.0, 1.0)
 
 # Off-grid biases of the lower load device (triode) and the cross-coupled pair
@@ -105,7 +105,7 @@ def tiny_arrays():
     vsb, vds, vgs = np.meshgrid(TINY_VSB, TINY_VDS, TINY_VGS, indexing="ij")
     value = polynomial(vsb, vds, vgs)[None]
     return dict(format=tables.FORMAT, corner="tt", temp=27.0, library="", kinds=np.array(["nmos"]),
-                finger_w=np.array([0.7]), l=np.array([2.0]), vsb=TINY_VSB, vds=TINY_VDS, vgs=TINY_VGS,
+                finger_w=np.array([3.0]), l=np.array([3.0]), vsb=TINY_VSB, vds=TINY_VDS, vgs=TINY_VGS,
                 **{quantity: value.copy() for quantity in tables.QUANTITIES})
 
 
@@ -228,7 +228,7 @@ def test_temperature_as_text_fails():
 def test_geometry_a_hair_off_is_found():
     table = tables.load("tt", 27.0)
     exact = table.point(LOAD, vgs=0.437, vds=0.113, vsb=0.0, quantities=("gds",))
-    close = table.point(Geometry("nmos", 0.7000000001, 2.0), vgs=0.437, vds=0.113, vsb=0.0, quantities=("gds",))
+    close = table.point(Geometry("nmos", 3.0000000001, 3.0), vgs=0.437, vds=0.113, vsb=0.0, quantities=("gds",))
     assert close == exact
 
 

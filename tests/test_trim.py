@@ -24,15 +24,17 @@ def stage(edge):
     return latches, tried
 
 
-@pytest.mark.parametrize("edge", [3, 17, 32, 33, 62, 63])
+# the lowest edge leaves exactly the guard below its best code
+@pytest.mark.parametrize("edge", [1 + trim.GUARD, 17, 32, 33, 62, 63])
 def test_search_finds_the_edge(edge):
     latches, tried = stage(edge)
     search = trim.find_latch(latches)
     assert search.failure == ""
     # without a prediction the best code found stands in for the trimmed code
-    assert (search.latch, search.best, search.predicted, search.trimmed) == (edge, edge - 1, None, edge - 3)
+    assert (search.latch, search.best, search.predicted, search.trimmed) == (edge, edge - 1, None,
+                                                                              edge - 1 - trim.GUARD)
     assert search.error is None
-    assert search.measured == edge - 3
+    assert search.measured == edge - 1 - trim.GUARD
     assert len(tried) == len(set(tried)) <= 9
 
 
@@ -74,7 +76,7 @@ def test_edge_not_confirmed_fails():
 
 
 @pytest.mark.parametrize("edge, start", [(32, 32), (32, 31), (32, 33), (32, 29), (32, 35), (32, 20), (32, 50),
-                                         (3, 10), (62, 55), (5, 0), (60, 63)])
+                                         (1 + trim.GUARD, 10), (62, 55), (5, 0), (60, 63)])
 def test_search_from_a_start_finds_the_edge(edge, start):
     latches, tried = stage(edge)
     search = trim.find_latch(latches, start=start)
@@ -120,8 +122,11 @@ def test_codes_of_a_predicted_search():
     assert (search.trimmed, search.error, search.measured) == (34 - trim.GUARD, 1, 34 - trim.GUARD)
 
 
-def test_guard_of_two():
-    assert trim.GUARD == 2
+def test_guard_of_four():
+    """At least two codes, and four to hold the worst mismatch sample's own
+    drift over the sizing step's grid (3 codes) with the largest positive
+    code error of the schematic search (1 code)."""
+    assert trim.GUARD == 4
 
 
 # ------------------------------------------------------------------------------
@@ -163,7 +168,7 @@ def test_rows_hold_the_error_either_way(name, error, meets):
 
 def test_search_without_a_prediction_prints_no_code_error():
     figures = trim.search_figures(trim.find_latch(stage(34)[0]))
-    assert figures == {"latch_code": 34, "best_code": 33, "trimmed_code": 31}
+    assert figures == {"latch_code": 34, "best_code": 33, "trimmed_code": 33 - trim.GUARD}
 
 
 def test_missed_search_prints_no_code_error():

@@ -166,9 +166,10 @@ def centroid(classes, rows, columns):
 
 
 class Floorplan:
-    def __init__(self, primitives, devices, layout):
+    def __init__(self, primitives, devices, layout, anchors=None):
         self.primitives = primitives
         self.layout = layout
+        self.anchors = anchors or {}
         self.cells, self.boxes = {}, {}
         self.spacing = um(primitives.MOS_SPACING_UM)
         self.devices = devices
@@ -379,7 +380,7 @@ class Plan:
         self.straps = {"vss": (self.left - gap - strap, self.left - gap), "vdd": (self.right + gap, self.right + gap + strap)}
         supplies = {net: (low + high) // 2 // 5 * 5 for net, (low, high) in self.straps.items()}
         everything = [row for _, _, rows in self.sections for _, row in rows]
-        self.router = route.Router(everything, supplies, self.left, self.right)
+        self.router = route.Router(everything, supplies, self.left, self.right, floorplan.anchors)
         self.height = list(self.walk())[-1][1]
         self.area = (self.straps["vdd"][1] - self.straps["vss"][0]) * self.height
 
@@ -398,7 +399,11 @@ class Plan:
             if ring:
                 y += width
                 pieces = [(self.left, -ring), (-ring + width, ring - width), (ring, self.right)]
-                pieces = [(low, high) for low, high in pieces if high - low >= um(self.primitives.TAP_MIN_UM[TAPS[kind]])]
+                # a piece beside the ring too short for a contact or for Act.d is left out
+                pieces = [(low, high) for low, high in pieces
+                          if high - low >= um(self.primitives.TAP_MIN_UM[TAPS[kind]])
+                          and self.primitives.tap_activ_area(TAPS[kind], (high - low) * DBU, TAP_HEIGHT)
+                          >= self.primitives.ACTIV_MIN_AREA]
 
             index = 0
             while index < len(rows):
@@ -440,7 +445,9 @@ def draw(devices, ports, primitives=None, capacitors=()):
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell(TOP)
-    plan = Floorplan(primitives, devices, layout).plan()
+    # the MIM column is centred on x = 0, so the trunks of its plates are kept there
+    anchors = {net: 0 for capacitor in capacitors for net in (capacitor.plus, capacitor.minus)}
+    plan = Floorplan(primitives, devices, layout, anchors).plan()
 
     taps, rails, wells = {}, {}, []
     for event in plan.walk():
@@ -522,8 +529,9 @@ def place_capacitors(layout, top, primitives, router, capacitors, height):
         trunks[net] = router.shapes[route.METAL4, net].bbox()
 
     cells = [primitives.draw_mim(layout, capacitor.w, capacitor.l) for capacitor in capacitors]
+    # the sheet starts above the first landing and on the bottom-plate trunk
     first = trunks[capacitors[0].plus]
-    y = first.bottom + TRUNK_MARGIN + ISLAND // 2 + ISLAND_GAP + primitives.MIM_METAL5
+    y = max(first.bottom + TRUNK_MARGIN + ISLAND // 2 + ISLAND_GAP, trunks[minus].bottom) + primitives.MIM_METAL5
     sheets, placed = [], []
     for capacitor, mim in zip(capacitors, cells):
         x = -(mim.mim.width() // 2) // 5 * 5

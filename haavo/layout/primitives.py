@@ -74,6 +74,13 @@ TAP_EDGE   = {"ptap": 130, "ntap": NWELL_TIE}   # ptap for M1.e beside a MOS bar
 MOS_SPACING_UM  = 0.0
 WELL_SPACING_UM = round((NWELL_N_ACTIV - ACTIV_EDGE["nmos"]) * DBU, 3)
 TAP_MIN_UM      = {kind: round((2 * TAP_EDGE[kind] + CONT_ACTIV) * DBU, 3) for kind in TAP_KINDS}
+ACTIV_MIN_AREA  = 0.122   # Act.d, um2
+
+
+def tap_activ_area(kind, width, height):
+    """Diffusion area in um2 of a tap of width by height um, as draw_tap draws it."""
+    edge = TAP_EDGE[kind] * DBU
+    return max(width - 2 * edge, 0.0) * max(height - 2 * edge, 0.0)
 
 
 @dataclass

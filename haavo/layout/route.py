@@ -114,11 +114,12 @@ class Router:
     lies beyond it. Nets found in several rows are joined by Metal4 trunks,
     and supplies by Metal4 straps at the x given in supplies."""
 
-    def __init__(self, rows, supplies, left, right):
+    def __init__(self, rows, supplies, left, right, anchors=None):
         for row in rows:
             check_row(row)
         self.rows = rows
         self.supplies = supplies
+        self.anchors = anchors or {}
         self.shapes = defaultdict(db.Region)
         self.trunks = self._trunks(left, right)
         for row in rows:
@@ -133,8 +134,8 @@ class Router:
     # planning
     def _trunks(self, left, right):
         """One Metal4 column for each net found in more than one row, the
-        nearest free one to the middle of its pins. Nets whose rows do not
-        overlap share columns."""
+        nearest free one to the middle of its pins, or to the x that anchors
+        gives the net. Nets whose rows do not overlap share columns."""
         rows = defaultdict(set)
         xs = defaultdict(list)
         for index, row in enumerate(self.rows):
@@ -148,7 +149,7 @@ class Router:
         found = {}
         for net in wanted:
             low, high = min(rows[net]), max(rows[net])
-            middle = statistics.median(xs[net])
+            middle = self.anchors.get(net, statistics.median(xs[net]))
             for column in sorted(columns, key=lambda column: (abs(column - middle), column)):
                 if all(high < other_low or low > other_high for other_low, other_high in taken[column]):
                     break

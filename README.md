@@ -22,7 +22,7 @@ The steps can be run one at a time:
 
 ```
 python3 -m haavo tables                                    # gm/ID tables, build/tables/
-python3 -m haavo size                                      # sizing report, build/design/amplifier.json
+python3 -m haavo size                                      # sizing report and drift table, build/design/amplifier.json
 python3 -m haavo model --process ss --temp 125 --vdd 1.14  # stage model, trimmed at 27 C
 python3 -m haavo predict --process tt                      # trim codes of a corner, from the model
 python3 -m haavo predict --process tt --seed 3 --netlist build/netlist/amplifier.spice
@@ -88,7 +88,7 @@ PDK_ROOT (default /opt/pdk).
 | design/amplifier.toml | sizes of the amplifier, each with its reason |
 | xschem/ | generated xschem schematic and symbol of the amplifier |
 | haavo/ | the tool: design reader, device list, tables, stage model, views and layout |
-| benches/ | benches run by the sign-off, with their measurement scripts |
+| benches/ | benches run by the sign-off, with their measurement scripts, and the studies run outside CI (load_study.py for load and reference variants against the drift grid, mismatch_study.py for the drift of mismatch samples) |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | doc/ | design review and reports (doc/reports/model.rst for the tables and model, doc/reports/sizing.rst for the sizing, doc/reports/prediction.rst for the trim prediction, doc/reports/benches.rst for the latch, loop-gain, common-mode, recovery and supply-ramp benches, the common-mode compensation, the crossings and the run times) |
 | tests/ | pytest tests; tests/cases and tests/fixtures hold their inputs |
