@@ -25,9 +25,10 @@ CENTRE_UNITS = 72 + 31.5
 # cmfb replica the same way, the DAC's reference, and other devices that
 # differ from the design file. A bare number of fingers is a 2/2 um device.
 # The first pair are the sized design before the equal-length load (main at
-# 885d549); the 2/2 um rows keep its bias and cmfb standing current.
-EARLIER = {"bias_diode": (2.0, 2.0, 2), "bias_mirror": (2.0, 2.0, 2), "ref_diode": (2.0, 2.0, 1),
-           "ref_mirror": (2.0, 2.0, 1), "cm_bias_lower": (8.0, 1.0, 2), "cm_bias_upper": (8.0, 4.0, 2)}
+# 885d549); the 2/2 um rows keep its bias and cmfb standing current. Every
+# top-source copy is the design file's, cascoded.
+EARLIER = {"bias_diode": (2.0, 2.0, 2), "bias_mirror": (2.0, 2.0, 2), "cm_bias_lower": (8.0, 1.0, 2),
+           "cm_bias_upper": (8.0, 4.0, 2)}
 AS_BUILT = {"load": (12, (4.0, 4.0, 4)), "replica": (5, (4.0, 4.0, 5)), "other": EARLIER}
 EQUAL_2 = {"other": EARLIER, "reference": "top_copy"}
 EQUAL_3 = {"reference": "top_copy"}
@@ -38,7 +39,6 @@ VARIANTS = {
     "x6_top":           EQUAL_2 | {"load": (12, 6), "replica": (4, 10)},
     "x6_multiplier":    EQUAL_2 | {"load": (12, 6), "replica": (4, 10), "reference": "replica_multiplier"},
     "x6_ibias":         EQUAL_2 | {"load": (12, 6), "replica": (4, 10), "reference": "ibias_copy"},
-    "x6_top_long":      EQUAL_2 | {"load": (12, 6), "replica": (4, 10), "mirror": (4.0, 4.0, 1)},
     "x7_top":           EQUAL_2 | {"load": (12, 7), "replica": (5, 9)},
     "x8_top":           EQUAL_2 | {"load": (12, 8), "replica": (5, 10)},
     "x12_top":          EQUAL_2 | {"load": (12, 12), "replica": (5, 15)},
@@ -55,12 +55,9 @@ VARIANTS = {
     "l4_x6_top":        EQUAL_3 | {"load": ((4.0, 4.0, 12), (4.0, 4.0, 6)), "replica": ((4.0, 4.0, 6), (4.0, 4.0, 7))},
 }
 
-# Reference devices that a variant needs when the design file lacks them: the
-# top-source copy's NMOS mirror and the replica multiplier of the sized design
-# before the top-source reference (main at 885d549)
+# Devices of the replica multiplier of the sized design before the top-source
+# reference (main at 885d549), which the design file no longer holds
 REFERENCE_SIZES = {
-    "ref_diode":     ("nmos", 2.0, 2.0, 1, "NMOS diode of the top-source copy"),
-    "ref_mirror":    ("nmos", 2.0, 2.0, 1, "NMOS mirror of the reference into the DAC diode"),
     "track_diode":   ("nmos", 2.0, 2.0, 1, "unit side of the tracking beta multiplier"),
     "track_ratio":   ("nmos", 2.0, 2.0, 4, "four-unit side of the beta multiplier"),
     "track_replica": ("nmos", 0.7, 2.0, 1, "replica finger of the lower load device"),
@@ -84,10 +81,7 @@ def variant(base, spec):
             found[role] = replace(found[role], finger_w=width, l=length, fingers=fingers)
     for role, (kind, width, length, fingers, reason) in REFERENCE_SIZES.items():
         found.setdefault(role, design_file.Size(role, kind, width, length, fingers, 1, reason))
-    others = dict(spec.get("other", {}))
-    if spec.get("mirror"):
-        others |= dict.fromkeys(("ref_diode", "ref_mirror"), spec["mirror"])
-    for role, (width, length, fingers) in others.items():
+    for role, (width, length, fingers) in spec.get("other", {}).items():
         found[role] = replace(found[role], finger_w=width, l=length, fingers=fingers)
     # the multiplier's PMOS mirror equals the DAC diode
     found["track_mirror"] = replace(found["track_mirror"], fingers=found["dac_diode"].fingers * found["dac_diode"].instances)
@@ -145,7 +139,7 @@ def study(name, spec, base, corners, folder, workers):
     latch, fingers = centre(sizes, folder)
     reports = [size.corner_report((sizes, corner, folder)) for corner in corners]
     failures = [f"{report['corner']}: {report['failure']}" for report in reports if "failure" in report]
-    trims = {report["process"]: report.get("latch_code") for report in reports}
+    trims = {corner["process"]: report.get("latch_code") for corner, report in zip(corners, reports)}
     summary = size.drift_summary(size.drift_grid(sizes, trims, folder, workers), trim.GUARD)
     return {
         "variant": name, "spec": spec, "latch_current_ua": latch * 1e6, "dac_diode_fingers": fingers,

@@ -22,7 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from haavo import bench, measure, predict, size, stage, tables, trim  # noqa: E402
 from haavo import design as design_file  # noqa: E402
 from haavo.views.spice import NETLIST as SCHEMATIC  # noqa: E402
-from prediction_study import seeds  # noqa: E402
+from prediction_study import search_from, seeds  # noqa: E402
 
 PROCESSES = ("tt", "ss", "ff")
 # every point of the sizing step's drift grid but the trim's own
@@ -115,19 +115,7 @@ def one(job):
         return row
 
     # schematic search
-    started = time.perf_counter()
-    try:
-        found = trim.find_latch(trim.latch_test(models, netlist, folder, None, "amplifier", measure.TRIM_TEMP),
-                                start=prediction.latch)
-    except measure.BenchError as error:
-        return row | {"failure": f"search: {error}"}
-    row["search_s"] = round(time.perf_counter() - started, 2)
-    row["search_codes"] = len(found.checked)
-    if found.latch is None:
-        return row | {"failure": f"search: {found.failure}"}
-    row["found_latch"] = found.latch
-    row["code_error_signed_lsb"] = predict.error_lsb(prediction.best, found.best)
-    return row
+    return row | search_from(models, netlist, folder, prediction)
 
 
 def run(args):

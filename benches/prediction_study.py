@@ -52,19 +52,23 @@ def one(job):
         return row | {"failure": f"prediction: {error}"}
     row["predict_s"] = round(time.perf_counter() - started, 2)
     row["predicted_latch"] = prediction.latch
+    return row | search_from(models, netlist, folder, prediction)
+
+
+def search_from(models, netlist, folder, prediction):
+    """The trim step's search of the netlist from the predicted code, widened to
+    the whole range where the edge is not within reach, as row fields."""
     started = time.perf_counter()
     try:
         search = trim.find_latch(trim.latch_test(models, netlist, folder, None, "amplifier", measure.TRIM_TEMP),
                                  start=prediction.latch)
     except measure.BenchError as error:
-        return row | {"failure": f"search: {error}"}
-    row["search_s"] = round(time.perf_counter() - started, 2)
-    row["search_codes"] = len(search.checked)
+        return {"failure": f"search: {error}"}
+    found = {"search_s": round(time.perf_counter() - started, 2), "search_codes": len(search.checked)}
     if search.latch is None:
-        return row | {"failure": f"search: {search.failure}"}
-    row["found_latch"] = search.latch
-    row["code_error_signed_lsb"] = predict.error_lsb(prediction.best, search.best)
-    return row
+        return found | {"failure": f"search: {search.failure}"}
+    return found | {"found_latch": search.latch,
+                    "code_error_signed_lsb": predict.error_lsb(prediction.best, search.best)}
 
 
 def main(argv=None):
