@@ -37,7 +37,8 @@ They are listed in the following table.
    * - benches/trim.py, common-mode probe (haavo/cmloop.py)
      - cm_phase_margin_deg
      - A copy of the netlist moves the gates that cmfb drives (both load
-       devices of each side and the tracking bias's replica) to a node of
+       devices of each side, and the replica multiplier's resistor in a design
+       that has one) to a node of
        their own, joined to cmfb by a zero-volt source, with a current source
        at the same node. One AC run injects a voltage and one a current, and
        the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2), which counts the
@@ -122,11 +123,13 @@ settling time 0.37 us at tt. The Miller capacitors add 0.66 pF to the 1 pF
 load of each output, so the output slews at about 0.87 V/us on the 1.5 uA
 of each output branch, and the settling time at tt grows to 1.19 us.
 
-The ff_cold samples latch at their trimmed codes as ff_cold itself does: the
-tracking bias leaves the latch code about 7 codes lower at -40 C than at 27 C,
-against a guard of 2 (doc/reports/sizing.rst, Section 4). At ff_cold the mid
-level latches, so the loop-gain probe there compares the sizes of two gains of
-a latched stage, and the closed loop of gain 10 holds a value 1.28 % high. At
+The ff_cold samples latched at their trimmed codes as ff_cold itself did,
+because the beta-multiplier reference of that design left the latch code about
+7 codes lower at -40 C than at 27 C, against a guard of 2
+(doc/reports/sizing.rst, Section 4). With the top-source reference no level
+latches at ff_cold on the schematic (Section 8). At ff_cold the mid level
+latches, so the loop-gain probe there compares the sizes of two gains of a
+latched stage, and the closed loop of gain 10 holds a value 1.28 % high. At
 ss_hot the gain at mid-output is 56.5 dB, so the loop of gain 10 holds 1.37 %
 low, and the recovery bench prints no settling time by its own rule.
 
@@ -146,7 +149,8 @@ latched at mid-output. Twice the whole sensing amplifier kept the error but
 gave only 39.1 degrees at ff_cold and drew 82.9 uA there, against at most 80.
 
 The loop is therefore compensated by a MIM capacitor of 21 by 21 um (0.66 pF)
-from each output to cmfb, a Miller capacitor across the load devices. It
+from each output to cmfb, a Miller capacitor across the load devices. The
+design with the equal-length load draws it 30 by 14.7 um, of the same area. It
 moves the dominant pole to cmfb and splits the output's pole away from it,
 and the common-mode error is unchanged, because the loop gain at low
 frequency is. The differential signal leaves cmfb still, so the outputs see
@@ -270,8 +274,9 @@ oscillates with 10 mV over the last 10 us.
 
 At ff_cold (ff, -40 C, 1.26 V) and the trimmed code 30, the bench gave the
 figures in the following table on the schematic netlist and on the extracted
-netlist of the sign-off run of Section 2, both with the Miller capacitors. The
-runs took 8 s and 131 s.
+netlist of the sign-off run of Section 2, both with the Miller capacitors and
+the beta-multiplier reference. The runs took 8 s and 131 s. Section 9 gives
+both corners with the top-source reference.
 
 .. list-table::
    :header-rows: 1
@@ -306,43 +311,145 @@ compensation the same runs gave 2.16 and 2.42 mV at the end.
 6. Crossings
 ------------
 
-The shortest bench, the latch bench, was run once outside CI at the
-crossings on the extracted netlist of the sign-off run of Section 2, and the
-trim bench with the MIMs at their spread corners (``--capacitors bcs`` or
-``wcs``). The results are listed in the following table.
+The crossings of the final design were run on the schematic netlist
+(build/netlist/amplifier.spice, SHA-256 64737804a924, made from
+build/design/amplifier.json, SHA-256 d98d7290caba). These are schematic runs,
+made once and outside CI. Each bench held the code that it trims itself for
+27 C and 1.2 V (no ``--code``), the latch bench from its prediction and the
+trim bench from its search. Every run used one ngspice thread in a run folder
+of its own under /tmp/final_confirm, with at most two runs side by side on a
+machine shared with other jobs (load average 9 to 14 on 8 cores). The times
+are wall-clock times of the whole command, prediction included. The trim
+bench was also run at the three corners with typical capacitors, as the
+reference for the capacitor corners. The runs were::
+
+   python3 benches/trim.py --netlist build/netlist/amplifier.spice --process tt --temp 27 --vdd 1.2 --dir /tmp/final_confirm/trim_tt
+   python3 benches/trim.py --netlist build/netlist/amplifier.spice --process ss --temp 125 --vdd 1.14 --dir /tmp/final_confirm/trim_ss_hot
+   python3 benches/trim.py --netlist build/netlist/amplifier.spice --process ff --temp -40 --vdd 1.26 --dir /tmp/final_confirm/trim_ff_cold
+   python3 benches/trim.py --netlist build/netlist/amplifier.spice --process ff --temp -40 --vdd 1.26 --capacitors bcs --dir /tmp/final_confirm/trim_ff_cold_bcs
+   python3 benches/trim.py --netlist build/netlist/amplifier.spice --process ss --temp 125 --vdd 1.14 --capacitors wcs --dir /tmp/final_confirm/trim_ss_hot_wcs
+   python3 benches/latch.py --netlist build/netlist/amplifier.spice --process ff --temp 125 --vdd 1.14 --dir /tmp/final_confirm/latch_ff_125_1v14
+   python3 benches/latch.py --netlist build/netlist/amplifier.spice --process ss --temp -40 --vdd 1.14 --dir /tmp/final_confirm/latch_ss_m40_1v14
+
+The trim bench with typical capacitors gave the figures in the following
+table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 33 33
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Latch, predicted, best and trimmed code
+     - 28, 27, 27, 24
+     - 26, 25, 25, 22
+     - 31, 30, 30, 27
+   * - code_error_lsb, code_error_signed_lsb
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Gain at mid-output (dB)
+     - 70.94
+     - 65.92
+     - 72.14
+   * - Gain over the swing (dB)
+     - 57.54
+     - 51.04
+     - 56.84
+   * - Least output resistance (Mohm)
+     - 16.55
+     - 9.95
+     - 12.52
+   * - Unity-gain frequency (MHz)
+     - 8.24
+     - 6.41
+     - 10.12
+   * - Phase margin (deg)
+     - 66.2
+     - 66.4
+     - 65.6
+   * - Supply current (uA)
+     - 45.79
+     - 38.35
+     - 57.60
+   * - Common-mode error (mV)
+     - 4.36
+     - 17.12
+     - 16.74
+   * - Common-mode phase margin (deg)
+     - 79.6
+     - 89.7
+     - 69.6
+   * - gain_method_gap_db
+     - 1.3e-5
+     - 4.7e-8
+     - 9.6e-6
+   * - Run time (s)
+     - 16.1
+     - 15.1
+     - 12.2
+
+The search found the predicted code at every corner, and no level latches.
+Every figure of the table meets its row of signoff/amplifier.limits.toml
+except the gain over the swing at ss_hot, which is 51.04 dB against at least
+54 dB.
+
+The crossings gave the results in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 20 40 12
 
    * - Crossing
      - Run
      - Result
+     - Time (s)
    * - Fast and hot at low supply (ff, 125 C, 1.14 V)
-     - latch bench, code 30
-     - 12.7 Mohm at least, no level latches (21 s)
+     - latch bench, code 27
+     - 14.52 Mohm at least, no level latches
+     - 5.5
    * - Slow and cold (ss, -40 C, 1.14 V)
-     - latch bench, code 25
-     - no figure: every level latches (-34 to -62 Mohm), but only from
-       ngspice's transient operating point, which the bench refuses
+     - latch bench, code 22
+     - 12.70 Mohm at least, no level latches
+     - 136
    * - Low capacitors at ff_cold (cap_bcs)
-     - trim bench
-     - common-mode margin 63.8 degrees (limit 45)
+     - trim bench, code 27
+     - common-mode margin 67.1 degrees (limit 45), unity-gain frequency
+       10.48 MHz, phase margin 64.8 degrees, 12.52 Mohm at least, no level
+       latches
+     - 13.0
    * - High capacitors at ss_hot (cap_wcs)
-     - trim bench
-     - unity-gain frequency 5.50 MHz (limit 5), phase margin 66.0 degrees
+     - trim bench, code 22
+     - unity-gain frequency 6.20 MHz (limit 5), phase margin 67.1 degrees,
+       common-mode margin 92.2 degrees, 9.95 Mohm at least, no level latches
+     - 14.2
 
-The slow and cold crossing fails for the reason that ff_cold does: the latch
-code falls about 11 codes from 27 to -40 C at ss (doc/reports/sizing.rst,
-Section 4), against a guard of 2. Source stepping failed at every level there,
-with KLU and with the sparse solver, and with gmin stepping as well, so each
-run fell back to ngspice's transient operating point. The bench refuses such a
-run, because in a latched stage the transient operating point can settle on
-another of its solutions. The KLU runs with source stepping and with gmin
-stepping gave -45 to -62 and -34 to -58 Mohm over the seven levels. The sparse
-run with source stepping was stopped after 19 minutes in the transient
-operating point. The crossing stands in signoff/pending as
-project:crossings:ss_cold. The passives of the front end are not built, so
+Every crossing passes. The capacitor corners move no DC figure, so the codes,
+gains, resistances, supply current and common-mode error equal those of the
+typical runs. Low capacitors cost 2.5 degrees of common-mode margin at
+ff_cold, and high capacitors cost 0.21 MHz of unity-gain frequency at ss_hot.
+
+The slow and cold crossing passes on the last of the bench's three solvers
+only. With KLU and 100 source steps, source stepping failed at all seven
+levels and ngspice fell back to its transient operating point, which the
+bench refuses. Those levels read 154 to 166 Mohm, close to the mid level's
+166 Mohm at every level, so the transient operating point did not hold the
+level. The sparse solver with 100 source steps found the mid level alone,
+again through the transient operating point, and stopped at the other six
+with a timestep too small. The third solver, ngspice's default gmin
+stepping, then converged at every level, and most of the 136 s went to the
+second solver. The model's drift table places the latch code there 2 codes
+below its code at 27 C (Sizing of the amplifier, doc/reports/sizing.rst,
+Section 4.1), against a guard of 3.
+
+On the intermediate design (upper load device 2/2 um with 6 fingers,
+one-finger reference, guard 2) the slow and cold crossing failed at code 29.
+Its last solver found four of the seven levels, so that row gave no figure.
+The design with the beta multiplier failed the same crossing after extraction,
+where only ngspice's transient operating points, which the bench refuses, gave
+readings (-34 to -62 Mohm). The passives of the front end are not built, so
 their crossings are not run.
 
 7. Run time
@@ -424,3 +531,139 @@ extracted netlist took the time in the following table in that run.
      - 3
      - 94
      - 91 to 110
+
+8. Temperature sweep
+--------------------
+
+The latch bench was run on the schematic netlist of the final design from -40
+to 125 C, at ss and 1.14 V and at ff and 1.26 V, under the conditions of
+Section 6. These are schematic runs, made once and outside CI. Each run held
+the code that the bench predicts at 27 C and 1.2 V, 22 at ss and 27 at ff.
+The runs were::
+
+   python3 benches/latch.py --netlist build/netlist/amplifier.spice --process ss --temp TEMP --vdd 1.14 --dir /tmp/final_confirm/sweep_ss_TEMPC
+   python3 benches/latch.py --netlist build/netlist/amplifier.spice --process ff --temp TEMP --vdd 1.26 --dir /tmp/final_confirm/sweep_ff_TEMPC
+
+The least output resistance over the seven levels and the time of each run
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Temperature (C)
+     - ss, 1.14 V, code 22 (Mohm)
+     - time (s)
+     - ff, 1.26 V, code 27 (Mohm)
+     - time (s)
+   * - -40
+     - 12.70
+     - 125
+     - 12.52
+     - 4.3
+   * - -20
+     - 13.37
+     - 116
+     - 13.52
+     - 3.7
+   * - 0
+     - 13.96
+     - 3.5
+     - 14.32
+     - 3.4
+   * - 20
+     - 14.36
+     - 3.5
+     - 15.02
+     - 3.4
+   * - 40
+     - 14.37
+     - 4.4
+     - 15.55
+     - 4.4
+   * - 60
+     - 13.82
+     - 3.5
+     - 15.78
+     - 3.6
+   * - 80
+     - 12.75
+     - 3.9
+     - 15.52
+     - 3.6
+   * - 100
+     - 11.45
+     - 3.1
+     - 14.38
+     - 3.1
+   * - 120
+     - 10.23
+     - 3.2
+     - 11.35
+     - 3.2
+   * - 125
+     - 9.95
+     - 3.5
+     - 10.23
+     - 3.4
+
+Every run exited with 0 and printed latched_levels = 0, so no level latches
+at any temperature. The least resistance always lies at the 0.3 and 0.9 V
+levels. It peaks near 40 C at ss (14.37 Mohm) and near 60 C at ff
+(15.78 Mohm), and is lowest at 125 C (9.95 and 10.23 Mohm). At ss and -40
+and -20 C only the third solver found the levels, as at the crossing of
+Section 6, which explains the runs of about 2 minutes. The -40 C run repeated
+that crossing in a folder of its own and gave the same figures. Every other
+run converged with KLU, the first solver.
+
+On the intermediate design the runs at ss and -40 and -20 C failed, and the
+other runs gave 8.13 to 11.71 Mohm with no latched level.
+
+9. Supply ramp at both corners
+------------------------------
+
+The supply-ramp bench of Section 5 was run on the schematic netlist of the
+final design at ff_cold and at ss_hot, under the conditions of Section 6, at
+the code that the bench predicts at 27 C and 1.2 V. These are schematic runs,
+made once and outside CI. The runs were::
+
+   python3 benches/supply_ramp.py --netlist build/netlist/amplifier.spice --process ff --temp -40 --vdd 1.26 --dir /tmp/final_confirm/ramp_ff_cold
+   python3 benches/supply_ramp.py --netlist build/netlist/amplifier.spice --process ss --temp 125 --vdd 1.14 --dir /tmp/final_confirm/ramp_ss_hot
+
+The printed figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ff_cold, code 27
+     - ss_hot, code 22
+   * - ramp_cm_final_mv
+     - -0.0846
+     - 3.066
+   * - ramp_cm_ripple_mv
+     - 0.000009
+     - 0.000001
+   * - ramp_cm_settle_us
+     - 0
+     - 0
+   * - ramp_vod_final_mv
+     - 0.000
+     - 0.000
+   * - Run time (s)
+     - 8.7
+     - 5.1
+
+The output common mode settles at both corners, and both runs exit with 0.
+Its final value equals the trim bench's common mode at mid-output (599.915
+and 603.066 mV, Section 6). At ff_cold the output difference swells to
+168 mV near 6.16 us, while the supply passes about 0.78 V, and the common
+mode overshoots to 701 mV near 6.48 us. The difference is back below 1 mV by
+6.76 us, and the common mode enters the 2 mV band of its final value at
+9.38 us. At ss_hot the output difference stays below 1 uV, and the common
+mode peaks at 609 mV near 8.21 us and enters the band at 9.25 us. When the
+ramp stops, the common mode dips by 0.22 mV at ff_cold and 0.29 mV at
+ss_hot, well inside the band, and returns to within 0.05 mV in 0.63 and
+1.31 us. The intermediate design ended at -0.317 and 5.644 mV, with a peak
+difference of 159 mV at ff_cold.

@@ -32,7 +32,7 @@ the trimmed code from it (haavo/predict.py, ``python3 -m haavo predict``).
   an extracted node counts for the net named before its double underscore.
 
 The predicted best code is the predicted latch code less one, and the trimmed
-code is the predicted best code less the guard of 2. The trim bench then
+code is the predicted best code less the guard (4 codes, Section 6). The trim bench then
 searches no more than four codes either side of the predicted latch code for
 the true one, prints the codes and the code error, and measures every row at
 the trimmed code. A search that finds no edge within the four codes prints the
@@ -235,3 +235,268 @@ the slower figures, the corner prediction is 135 times cheaper than the search
 that it replaces and the sample's 28 times, with the same latch code at tt and
 a code error of -1 at seed 1. The bench still confirms the edge with two or
 three codes around the prediction, which is what makes the code error known.
+
+6. Drift of mismatch samples
+----------------------------
+
+This section applies to the design of design/amplifier.toml with the
+equal-length load of 3/3 um (lower device 8 fingers, upper device 5 fingers).
+The DAC is referred to a four-finger copy of the top source, which enters a
+cascoded NMOS mirror (ref_diode, ref_cascode_diode, ref_mirror and
+ref_cascode, each 4/4 um with four fingers) and is mirrored into the DAC diode
+of 1/4 um in four instances of 13 fingers. The common-mode mirrors are 4/4 um
+(PMOS) and 2/4 um (NMOS), the bias mirror is 4/4 um with two fingers, and the
+cmfb replica is 3/3 um with 6 and 6 fingers and three standing-current units.
+The guard is 4 codes (GUARD in haavo/trim.py). The runs of Sections 2 to 5
+belong to earlier designs, which held a guard of 2.
+
+The trim is made once at 27 C and 1.2 V, and the trimmed code is then held at
+every temperature and supply. The drift table of ``python3 -m haavo size``
+(build/design/amplifier.json, key drift) gives the nominal processes a worst
+drift of -2 codes (ss, -40 C, 1.14 V) and +1 code (125 C at every process). A
+mismatch sample adds a drift of its own, because a random threshold difference
+between its lower and upper load devices, or between the top source and the
+DAC's reference, is followed by no shared reference.
+
+Each sample was predicted on the schematic netlist at 27 C and 1.2 V as in
+Section 1, by benches/mismatch_study.py. The threshold shifts inferred there
+were held, and the model's latch code was searched from the predicted latch
+code at every point of the sizing step's grid except the trim point (-40 C,
+27 C and 125 C at 1.14 V, 1.2 V and 1.26 V), which gives eight points at each
+of tt, ss and ff. The drift is the latch code at the point less the predicted
+latch code.
+
+6.1 Runs
+~~~~~~~~
+
+The study was run by the following commands, with four workers of one ngspice
+thread each, while a sign-off run shared the machine. The last command reads
+both CSV files, checks that the two runs predict alike, and prints
+build/studies/mismatch_final/summary.txt.
+
+::
+
+   python3 benches/mismatch_study.py --seeds 1-60 --workers 4 \
+       --dir /tmp/mismatch_runs5/drift --out build/studies/mismatch_final/drift_60.csv
+   python3 benches/mismatch_study.py --seeds 1-20 --search --workers 4 \
+       --dir /tmp/mismatch_runs5/search --out build/studies/mismatch_final/search_20.csv
+   python3 benches/mismatch_study.py --summary build/studies/mismatch_final/drift_60.csv \
+       --seeds 1-60 --searched build/studies/mismatch_final/search_20.csv --searched-seeds 1-20
+
+The run times are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Run
+     - Samples
+     - Wall time
+   * - Drift, seeds 1 to 60
+     - 180
+     - 14 min 1 s
+   * - Drift and schematic search, seeds 1 to 20
+     - 60
+     - 4 min 22 s
+
+The summary gives the predicted latch codes, the worst drifts, the code errors
+and the least guard. The drift range at each point, the counts of samples, the
+straight-line fits and the latch codes at the points were computed from the
+two CSV files by a one-off script outside the study script.
+
+6.2 Drift
+~~~~~~~~~
+
+All 1440 points of the drift run were solved, and no prediction failed. The
+search run gave the same predicted latch codes and drifts on seeds 1 to 20 as
+the drift run. The results of the drift run are listed in the following table.
+Where several samples share a value, the table names them or gives their
+number and the lowest seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Process
+     - Predicted latch codes
+     - Worst drift down
+     - Worst drift up
+   * - tt
+     - 24 (seeds 14, 31 and 53) to 34 (seeds 6 and 38)
+     - -2 (7 samples, the lowest seed 14 at -40 C 1.14 V)
+     - +3 (seeds 31 and 53 at 125 C)
+   * - ss
+     - 21 (seed 14) to 31 (seeds 6 and 38)
+     - -3 (seeds 31, 44 and 53 at -40 C 1.14 V)
+     - +3 (10 samples, the lowest seed 11 at 125 C 1.14 V)
+   * - ff
+     - 26 (seed 14) to 37 (seeds 6 and 38)
+     - -2 (4 samples, the lowest seed 18 at -40 C 1.14 V)
+     - +3 (seed 14 at 125 C)
+
+Every sample stays within -3 to +3 codes at every point. The range of the
+drift at each point is listed in the following table, with the nominal
+process's drift from amplifier.json in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Point
+     - tt
+     - ss
+     - ff
+   * - -40 C, 1.14 V
+     - -2 to +1 (-1)
+     - -3 to 0 (-2)
+     - -2 to +1 (0)
+   * - -40 C, 1.2 V
+     - -2 to +1 (0)
+     - -3 to 0 (-2)
+     - -1 to +2 (0)
+   * - -40 C, 1.26 V
+     - -2 to +2 (0)
+     - -2 to +1 (-1)
+     - -1 to +2 (0)
+   * - 27 C, 1.14 V
+     - -1 to 0 (0)
+     - -1 to 0 (-1)
+     - -1 to 0 (0)
+   * - 27 C, 1.26 V
+     - 0 to +1 (0)
+     - 0 to +1 (0)
+     - 0 to +1 (0)
+   * - 125 C, 1.14 V
+     - -1 to +3 (+1)
+     - 0 to +3 (+1)
+     - -2 to +3 (+1)
+   * - 125 C, 1.2 V
+     - -1 to +3 (+1)
+     - 0 to +3 (+1)
+     - -2 to +3 (+1)
+   * - 125 C, 1.26 V
+     - -1 to +3 (+1)
+     - 0 to +3 (+1)
+     - -1 to +3 (+1)
+
+From 1.14 to 1.26 V the supply moves a sample's latch code by one code at
+most, at each temperature. At 27 C the drift is -1 to 0 at 1.14 V and 0 to +1
+at 1.26 V at every process. The drift over temperature
+follows the sample's predicted latch code. By a straight-line fit, the drift
+at 125 C falls by 0.27 to 0.34 codes for each code of predicted latch code
+(correlation -0.85 to -0.92), and the drift at -40 C rises by 0.20 to 0.31
+codes a code (correlation 0.71 to 0.81). Samples of low latch code therefore
+drift down at -40 C and up at 125 C. The worst drift down of the study, -3
+codes, is found at ss, -40 C, 1.14 V, where the nominal ss corner already
+drifts by -2.
+
+The predicted latch codes run from 21 to 37 over the three processes, and the
+summary's check finds every one of them at least 4 codes inside the DAC's
+range. The model's latch codes at the other points (predicted latch code plus
+drift) run from 19 to 39, so every latch code at every point also lies within
+codes 4 to 59.
+
+6.3 Code error and guard
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The search run found the code errors listed in the following table. Every
+search checked three codes, and the found latch codes ran from 24 to 34 at tt,
+22 to 31 at ss and 27 to 37 at ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 12 52
+
+   * - Process
+     - Error -1
+     - Error 0
+     - Error +1
+     - Seeds not exact
+   * - tt
+     - 2
+     - 18
+     - 0
+     - 1 and 17 (-1)
+   * - ss
+     - 1
+     - 18
+     - 1
+     - 14 (-1), 10 (+1)
+   * - ff
+     - 2
+     - 18
+     - 0
+     - 9 and 14 (-1)
+
+The held code is the predicted latch code less 1, less the guard. A positive
+code error raises it by the error against the true latch code, so the held
+code stays below the latch code at a point when the guard is at least the
+code error less the drift there. The least guard printed by the summary is 4
+codes, from the worst drift of -3 and the largest positive error of +1. That
+bound combines two samples, because the error of +1 belongs to ss seed 10,
+whose own worst drift is -1. It is kept, because the code error is known only
+for seeds 1 to 20. With the code error left out, a guard of 2 lets ss seeds
+31, 44 and 53 latch in the model at -40 C, and a guard of 3 or 4 lets no
+sample latch at any point.
+
+On the extracted netlist, a sign-off run of this design on the working tree
+(``signoff run signoff/amplifier.toml``) gave its 20 samples at tt code errors
+of -1 (11 samples) and 0 (9 samples), none positive.
+
+6.4 Schematic confirmation
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two of the three samples at -3, ss seeds 31 and 53, were run on the schematic
+at ss, -40 C, 1.14 V by the latch bench, which predicts the sample at 27 C and
+1.2 V and holds its own trimmed code:
+
+::
+
+   python3 benches/latch.py --netlist build/netlist/amplifier.spice --process ss \
+       --temp -40 --vdd 1.14 --seed 31 --dir /tmp/mismatch_runs5/confirm_ss_31
+
+The runs were made while the guard was 3, so each held code 18 (predicted
+latch code 22, less 1, less 3). That is one code below the model's latch code
+of 19 at the point, so the model says that they do not latch. Both runs ended
+with "latch bench: ngspice failed (Note: Transient op started)" after the
+bench's three solvers (for seed 31, log
+``/tmp/mismatch_runs5/confirm_ss_31/latch_code18_-40C_1.14V_try3.log``). The
+nominal ss corner at -40 C, also at guard 3, converges on the bench's third
+solver (default gmin stepping) and latches at no level, with a least rout of
+12.7 Mohm at 1.14 V (/tmp/final_confirm/latch_ss_m40_1v14) and 13.2 Mohm at
+1.26 V (/tmp/final_ss_cold_126). No schematic verdict therefore exists for the
+worst samples of this design, and their drift rests on the model alone.
+
+6.5 Earlier design
+~~~~~~~~~~~~~~~~~~
+
+The study was first run on the design before the cascode, in which the copy
+reached the DAC through an uncascoded 4/4 um mirror of four fingers, the DAC
+diode had four instances of 17 fingers, and the guard was 2 (the same commands
+with /tmp/mismatch_runs4 and build/studies/mismatch, summary in
+build/studies/mismatch/summary.txt). Its worst drift down was -4 codes (ss
+seed 17, -40 C, 1.26 V), and its least guard was 4 codes. The mirror
+(ref_mirror) carried about 1.3 times the copy, because its drain sat near vbt
+and not at the diode's voltage (Design review, Section 12, case 65). That
+ratio moved by about 3 % between 1.14 and 1.26 V and put -2 codes of supply
+drift at 1.26 V into every process. For this reason the mirror was cascoded
+and the guard was raised to 4. On the schematic, tt seed 50 and ss seed 50 at
+125 C, 1.26 V and ff seed 39 at -40 C, 1.26 V latched at a held code equal to
+the model's latch code at the point, as the model said, and tt seed 14 at
+-40 C, 1.26 V did not (bench outputs in build/studies/mismatch/latch).
+
+6.6 Not run
+~~~~~~~~~~~
+
+The following were not run, and no figure of this section covers them:
+
+* the extracted netlist for the study, whose only extracted figures are the
+  sign-off's code errors of Section 6.3
+* the processes sf and fs
+* the schematic search on seeds 21 to 60, whose code errors are not known
+* the schematic search at any point other than 27 C and 1.2 V, so the drift
+  is the model's with the shifts of 27 C held
+* a schematic verdict at ss, -40 C for the worst samples (seeds 31 and 53
+  failed, and seed 44 was not run)
+* the latch bench with the guard of 4, whose held code is one below that of
+  Section 6.4
