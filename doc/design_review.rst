@@ -783,3 +783,492 @@ are listed in the following table.
      - Open: no row limits it. The supply ramp settles inside the band.
      - Review run of a common-mode current step.
 
+12. Review of the equal-length load and the top-source reference
+----------------------------------------------------------------
+
+This section is the review of the equal-length load (lower and upper devices
+3/3 um, eight and five fingers, with the cmfb replica re-sized) and the
+top-source reference of the DAC (a four-finger copy of the top source into
+ref_diode, mirrored by ref_mirror into four dac_diode instances of 17
+fingers). It was done by reading the change and by the runs listed in the
+table. The files read were design/amplifier.toml, build/design/amplifier.json,
+haavo/circuit.py, haavo/size.py, haavo/stage.py, haavo/predict.py,
+haavo/trim.py, haavo/measure.py, haavo/bench.py, haavo/cmloop.py,
+haavo/layout/amplifier.py, haavo/layout/route.py, haavo/layout/primitives.py,
+benches/latch.py, benches/trim.py, benches/supply_ramp.py,
+benches/load_study.py and benches/mismatch_study.py, with the plan's Section
+2.5 (Trim) and the review of the sized and compensated amplifier.
+
+Every ngspice run used the schematic netlist of the change
+(build/netlist/amplifier.spice) with one thread, and at most two ran at a time.
+The model runs called the stage functions on ``design.sized()`` with tables of
+the same sweep kept by the load study (build/studies/load/tables), because
+build/tables was rebuilt during the review. They gave the latch code 31 of
+amplifier.json at tt, ss and ff. The extracted netlist, the layout step and
+the sign-off were not run. The cascoded mirror and the guard of 3 that
+followed the change in the working tree were not reviewed.
+
+Several checks found nothing. The supply ramp bench settled by the end of the
+ramp at tt, ss_hot, ff_cold, ss at -40 C and 1.14 V, ff at 125 C and 1.14 V,
+ss at 125 C and 1.26 V and ff at -40 C and 1.14 V. The reference is a chain
+from vbp without a loop, so it has no second state while ibias flows, and
+with ibias at zero it carries 4.7 nA at tt and 0.33 uA at ff, 125 C, 1.26 V.
+At ff, 125 C, 1.26 V and code 28 each open DAC switch leaks 0.86 to 0.89 nA
+against an LSB of 62.5 nA. The mirror's current ratio of the model agreed
+with ngspice (1.2756 against 1.2756 at tt, 1.3447 against 1.3449 at ff,
+125 C, 1.26 V). The prediction was exact at the three processes and for
+eleven of twelve samples, and ff_cold seed 6 was one code low. On the nominal
+netlist the latch code stayed within two codes of its 27 C value at -20, 0,
+60 and 90 C as well as at the grid points that the bench solved. The phase
+margin was 63.8 to 66.0 degrees and the common-mode margin 74.5 to 93.8
+degrees at the corners and at the four other points where the trim bench
+ran. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 62
+     - At the trimmed codes that the bench predicts, tt seed 50 latches at
+       125 C, 1.26 V (-1030.5 Mohm at code 32) and ff seed 39 latches at
+       -40 C, 1.26 V (-2431.9 Mohm at code 25). Both predictions are exact,
+       and the latch code falls three codes from its 27 C, 1.2 V value (35 to
+       32 and 28 to 25) against a guard of 2. In the model with the inferred
+       shifts, the load's shifts alone move seed 39 by four codes at 27 C and
+       the reference's by one, and each adds a code of drift at -40 C,
+       1.26 V.
+     - serious
+     - None in the change. The guard must cover each sample's own drift as
+       well as the nominal drift and the prediction error, so it is at least
+       3 for these two samples and must be set from the 60-sample study.
+       Larger load and reference devices shrink the offsets whose drift with
+       1/T this is.
+     - ``benches/latch.py --netlist build/netlist/amplifier.spice --process
+       tt --temp 125 --vdd 1.26 --seed 50``, and ``--process ff --temp -40
+       --vdd 1.26 --seed 39``. ``benches/trim.py --search-only`` at 27 C,
+       1.2 V with the same seeds.
+   * - 63
+     - At ff and 125 C the output common mode sits 44.8 mV below vocm at
+       1.14 V and 58.2 mV below at 1.26 V, and at ff, 27 C, 1.26 V it is
+       20.1 mV off, so the trim bench spoils every gain there (printed
+       negative, with 7, 7 and 2 levels missed). The model gives -44.9 and
+       -58.3 mV, and the committed design's model -37.3 mV at ff, 125 C,
+       1.14 V. The sizing step judges the error at the three corners only,
+       and the crossing of doc/reports/benches.rst, Section 6, ran the latch
+       bench at ff, 125 C, 1.14 V, which prints no common-mode error.
+     - serious
+     - Open. The sizing step must judge the common-mode error at every point
+       of the drift grid, and the crossings need the trim bench. The replica
+       carries one current through both halves, while the load's lower
+       device also sinks the input and cross currents, so the two drift
+       apart with temperature. A replica whose lower half also takes a
+       scaled copy of those currents, or a larger common-mode loop gain, is
+       proposed and not tried.
+     - ``benches/trim.py --netlist build/netlist/amplifier.spice --process
+       ff --temp 125 --vdd 1.14``, the same at 1.26 V and at 27 C, 1.26 V.
+       ``stage.levels`` at code 28 over the grid.
+   * - 64
+     - At ff_cold, seeds 1, 3 and 6 of six give a common-mode error of 20.5,
+       22.0 and 24.0 mV, and at ss_hot seed 2 of three gives 24.6 mV, so
+       their gains are spoiled. The nominal errors are 18.5 and 15.1 mV,
+       against the 15 mV in the model that the sizing issue sets at every
+       corner (18.4 mV at ff_cold in amplifier.json).
+     - serious
+     - Open. The replica's fingers trade ss_hot against ff_cold, as the
+       design file's reason says, so the margin needs the work of case 63.
+       The sign-off's gain rows with mismatch run at tt only and do not show
+       it.
+     - ``benches/trim.py --netlist build/netlist/amplifier.spice --process
+       ff --temp -40 --vdd 1.26 --seed S`` for seeds 1 to 6, and
+       ``--process ss --temp 125 --vdd 1.14`` for seeds 1 to 3.
+   * - 65
+     - The nominal latch code falls two codes at 1.26 V (tt at -40 and
+       60 C, ss at 27 C), which uses the whole guard, and rises two codes at
+       ff, 1.14 V, from -40 to 27 C. The supply term comes from ref_mirror's
+       drain at vbt (0.73 to 0.95 V at tt) against ref_diode's at rtd (0.18
+       to 0.28 V). The mirror carries 1.24 to 1.31 times the copy at tt, and
+       from 1.2 to 1.26 V at 27 C the DAC's current rises 3.8 % against the
+       needed current's 2.6 %.
+     - moderate
+     - A cascode that holds ref_mirror's drain near rtd removes most of the
+       supply term. Scaling the model's currents at tt (an estimate, not a
+       run) gives a supply spread of 0.6 % instead of 2.5 % at 27 C. The
+       drain-voltage term also offsets part of the temperature coefficient,
+       so the 125 C points would rise by about two codes, and the grid must
+       be solved again with the cascode.
+     - ``benches/latch.py --netlist build/netlist/amplifier.spice --code N``
+       at each point, N on both sides of the edge. ``stage.latch_current``
+       and the reference currents at code 31 over the grid at tt.
+   * - 66
+     - The drift summary of amplifier.json reads within_guard when the
+       nominal drift alone is within the guard. With -2 codes at tt, -40 C,
+       1.26 V and a guard of 2 it reads true, although a prediction one code
+       high or a sample's own drift then latches the stage (case 62).
+     - moderate
+     - Proposed: compare the guard with the worst nominal drift plus the
+       worst sample drift of the mismatch study and the largest positive
+       prediction error, and print what remains.
+     - build/design/amplifier.json of the change, and the runs of case 62.
+   * - 67
+     - At ss and -40 C the latch bench finds no operating point at 1.14, 1.2
+       or 1.26 V. At 1.14 V and code 28 each of its three solvers fails or
+       falls back to the transient operating point, which it refuses. In a
+       copy of the first deck with a .nodeset from the model, that point
+       reads 84 to 87 Mohm at every level but leaves the outputs 34 and
+       47 mV apart at the 0.2 and 0.4 V levels. At 1.26 V code 31 latches
+       (-302.9 Mohm) and code 30 fails.
+     - moderate
+     - Open, as case 37. The latch code at ss and -40 C is known from the
+       model only (+1, -1 and -2 codes at 1.14, 1.2 and 1.26 V). The pending
+       row project:crossings:ss_cold names 1.14 V only and must name every
+       supply.
+     - ``benches/latch.py --netlist build/netlist/amplifier.spice --process
+       ss --temp -40 --vdd 1.14``, and ``--vdd 1.26 --code 30`` and
+       ``--code 31``.
+   * - 68
+     - The top-source copy is placed in the packed PMOS rows (ref_top_lower
+       at x = -29.2 um, ref_top_upper at -31.1 um one row higher), beside
+       the matched top row whose devices sit at -19.5, -8.8, 8.8 and
+       19.5 um, so it shares neither their centroid nor their dummies.
+       ref_diode and ref_mirror stand side by side, 18.2 um apart, in the
+       packed NMOS row. An offset from a gradient is trimmed at 27 C but
+       drifts with 1/T like a random one, and the design file gives 1.9
+       codes a mV for the NMOS pair.
+     - minor
+     - Proposed: place the copy's fingers in the top row, half on each side
+       of the axis, and interdigitate ref_diode and ref_mirror with dummies.
+     - Cell centres read with klayout.db from build/layout/amplifier.gds of
+       the change.
+
+13. Review of the cascoded reference, the enlarged common-mode mirrors and the guard of 3
+-----------------------------------------------------------------------------------------
+
+This section is the review of three changes that followed Section 12. The NMOS
+mirror of the top-source reference is cascoded: ref_cascode_diode is stacked on
+ref_diode, and ref_cascode sits over ref_mirror (all 4/4 um, four fingers), so
+the mirror's drain (rtm) follows the diode's (rtd) and the copy's drain sits at
+rtc. The DAC diode became four instances of 13 units of 1/4 um, which puts the
+latch code at 28, 26 and 31 at tt, ss and ff (27 C, 1.2 V). The common-mode
+mirrors were enlarged to 4/4 um (cm_mirror_p_diode, cm_mirror_p) and 2/4 um
+(cm_mirror_n_diode, cm_mirror_n). The guard went from 2 to 3 codes after the
+60-sample drift run of benches/mismatch_study.py
+(build/studies/mismatch_final). The review was done by reading the change and
+by the runs listed in the tables. The files read were design/amplifier.toml,
+build/design/amplifier.json, haavo/circuit.py, haavo/stage.py, haavo/size.py,
+haavo/predict.py, haavo/trim.py, haavo/layout/amplifier.py,
+benches/mismatch_study.py, tests/test_size.py and tests/test_trim.py, with
+Sizing of the amplifier (doc/reports/sizing.rst), Sections 1 and 6, and Trim
+prediction (doc/reports/prediction.rst), Section 6.
+
+Every ngspice run used one thread, at most two ran at a time, and the netlist
+was a copy of build/netlist/amplifier.spice (SHA-256 64737804a924, unchanged
+over the review). The model runs called the stage functions on
+``design.sized()`` of build/design/amplifier.json (SHA-256 d98d7290caba) with a
+copy of build/tables taken at the start. While the review ran, the change was
+committed as e979f11 with a guard of 4, and amplifier.json was rewritten with
+it. A bench run without ``--code`` holds the predicted latch code less 1 and
+less the guard, so the runs after that point held one code less, and every row
+below names the code held. The extracted netlist, the layout step, the sign-off
+and the processes sf and fs were not run. The reference without its cascode was
+not simulated in ngspice. It was compared in the model only, with the two
+cascode devices removed and 17 units in each DAC diode, which gave the latch
+code 31 of Section 12 at tt, ss and ff. The earlier common-mode mirrors were
+run as a copy of the netlist with those four devices alone at 2/2 um and 1/2
+um.
+
+Several checks found nothing. In an operating point of the schematic, rtc lies
+between 0.317 V (ff, 125 C, 1.26 V) and 0.661 V (ss, -40 C, 1.14 V), so
+ref_top_upper keeps at least 0.47 V across it and ref_cascode at least 0.37 V
+(vbt 0.684 V, rtm 0.313 V at ss, -40 C, 1.14 V). The copy carries 0.9988 to
+1.0023 times twice the top current at the ten points run. With ibias at zero
+the copy carries 4.7 nA at tt and 0.33 uA at ff, 125 C, 1.26 V, and the
+reference is a chain from vbp without a loop, so it has no second state. The
+supply-ramp bench settled by the end of the ramp at tt, ss_hot, ff_cold, ss at
+-40 C and 1.14 V, ss at 125 C and 1.26 V, ff at 125 C and 1.14 V, ff at -40 C
+and 1.14 V and tt at -40 C and 1.26 V. A copy of its deck with ibias held at
+zero until 12 us, 2 us after the supply is up, settled within 2 mV 1.4 to 1.9
+us after ibias arrived at tt, ff_cold and ss at -40 C and 1.14 V, with at most
+0.16 mV of output difference. The common-mode phase margin was 79.6, 89.7 and
+69.6 degrees at tt, ss_hot and ff_cold, and 73.7 to 83.2 degrees at ff, 125 C
+(1.14 and 1.26 V) and ff, 27 C, 1.26 V. The differential margin was 64.7 to
+66.4 degrees at the same six points.
+
+The drift at 125 C rose as case 65 estimated at 1.26 V only. The model gives +1
+code at every 125 C point of the grid, against +1, 0 and -1 codes at 1.14, 1.2
+and 1.26 V for the same design without the cascode. On the schematic the
+nominal latch code at 125 C is one code above its 27 C value at tt (1.2 and
+1.26 V), ss (1.14 and 1.26 V) and ff (1.14 and 1.26 V), as the model says. Of
+the other points run, only ff at -40 C and 1.26 V differs from the model, with
+latch code 32 against 31 (one code up, away from the latch). The findings are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 69
+     - The guard of 3 leaves no code for a prediction that is one code high.
+       ss seed 53 is predicted exactly (latch code 22 at 27 C, 1.2 V), and
+       at -40 C, 1.2 V it holds at code 18, the code trimmed with a guard of
+       3 (12.9 Mohm), and latches at 19 (-2232 Mohm). At 1.14 V code 19
+       latches too (-900.2 Mohm), ss seed 31 holds at 19 and latches at 20,
+       and ss seed 44 holds at 20 and latches at 22. The search run of the
+       study predicts ss seed 10 one code high (28 against 27), and the
+       study's summary gives a least guard of 4 (build/studies/
+       mismatch_final/summary.txt). The guard of 3 rested on the drift run
+       alone.
+     - serious
+     - Fixed during the review: e979f11 sets the guard to 4, the least guard
+       of the summary, and seed 53 then holds at code 17 at -40 C, 1.2 V
+       (12.3 Mohm). The code error is known for seeds 1 to 20 of each
+       process only, so a second positive error, or a drift of -4 in a
+       larger study, asks for 5.
+     - ``benches/latch.py --netlist build/netlist/amplifier.spice --process
+       ss --temp -40 --vdd 1.2 --seed 53 --code 18``, the same with ``--code
+       19`` and without ``--code``, and at 1.14 V for seeds 31, 44 and 53.
+       ``benches/trim.py --search-only`` at 27 C, 1.2 V with seeds 10, 31,
+       44 and 53. ``benches/mismatch_study.py --summary`` on both CSV files.
+   * - 70
+     - At ss, -40 C, 1.14 V the latch bench gives no figure for the worst
+       samples at and near their held codes: seed 53 at codes 16, 17 and 18,
+       seed 31 at 18, seed 44 at 21 and seed 10 at 25. Every solver falls
+       back to a transient operating point, which the bench refuses. In the
+       third solver's runs level 7, and in some level 1, fail, while the
+       inner levels converge by gmin stepping. At seed 53, code 18 levels 1
+       to 6 read 12.7 to 409 Mohm, so the sample probably holds there. The
+       nominal corner now converges at code 21 (12.2, 12.4 and
+       12.7 Mohm at 1.14, 1.2 and 1.26 V, 120 to 170 s each), and e979f11
+       took project:crossings:ss_cold out of signoff/pending. Trim
+       prediction, Section 6.4, records the same failure for seeds 31 and 53
+       at code 18.
+     - moderate
+     - Open, as case 37. A sample run at the slow and cold crossing gives a
+       failed run where the guard is tightest. Proposed: start each level
+       from the solved operating point of the level before it (.nodeset),
+       and try gmin stepping before source stepping at -40 C.
+     - ``benches/latch.py --netlist build/netlist/amplifier.spice --process
+       ss --temp -40 --vdd 1.14 --seed S --code N`` for the seeds and codes
+       named. The nominal runs without ``--seed`` at the three supplies.
+   * - 71
+     - The enlarged common-mode mirrors do not close case 64. At ff_cold,
+       seeds 3 and 4 of six give 20.4 and 20.6 mV, and at ss_hot seed 6 of
+       six gives 24.7 mV, so their gains are spoiled. With the same seeds
+       and codes, a copy of the netlist with the 2/2 and 1/2 um mirrors
+       gives 21.7, 23.4 and 23.3 mV there, and ff_cold seed 5 fails too
+       (22.0 mV). The change also moved the nominal error from 14.2 to
+       17.1 mV at ss_hot and from 19.2 to 16.7 mV at ff_cold, so every
+       ss_hot sample got 1.1 to 5.6 mV worse.
+     - serious
+     - Open, with case 63. The nominal error of about 17 mV at both corners
+       leaves 3 mV for mismatch against the bench's 20 mV, and no mirror
+       size changes that. The sign-off's gain rows with mismatch run at tt
+       only and do not show it.
+     - ``benches/trim.py --netlist build/netlist/amplifier.spice --process
+       ff --temp -40 --vdd 1.26 --seed S`` and ``--process ss --temp 125
+       --vdd 1.14 --seed S``, seeds 1 to 6. The same with ``--code`` on the
+       netlist copy with the earlier mirrors.
+   * - 72
+     - The enlarged mirrors load cmq and cmr. The common-mode phase margin
+       falls from 84.1, 93.8 and 74.4 degrees to 79.6, 89.7 and 69.6 degrees
+       at tt, ss_hot and ff_cold, and its unity-gain frequency from 3.21,
+       1.99 and 4.68 MHz to 2.96, 1.83 and 4.35 MHz.
+     - minor
+     - None: every margin is above 45 degrees.
+     - ``benches/trim.py`` at the three corners, on the netlist and on the
+       copy with the earlier mirrors (codes 24, 22 and 27).
+   * - 73
+     - The layout places cm_mirror_p_diode and cm_mirror_p at the two ends
+       of the top PMOS row (x = -40.1 and +43.6 um), 83.7 um apart, with
+       other neighbours and no dummies, and ref_cascode_diode and
+       ref_cascode 54.5 um apart in the packed NMOS row. A gradient then
+       undoes part of what the larger area gains.
+     - minor
+     - Proposed: place each mirror pair side by side between dummies, with
+       the reference devices of case 68.
+     - Cell centres read with klayout.db from build/layout/amplifier.gds,
+       and the packed rows from Floorplan.sections() of the sized design.
+   * - 74
+     - A sample that drifts up at 125 C holds a code far below its latch
+       code there. ss_hot seed 11 (model drift +3 at 125 C, 1.14 V), trimmed
+       at code 19 with the guard of 4, gives 62.3 dB at mid-output against
+       at least 60 and 50.8 dB over the swing.
+     - minor
+     - None: the row holds. The gain over the swing at ss_hot already stands
+       in signoff/pending, and the gain rows with mismatch do not run at
+       ss_hot.
+     - ``benches/trim.py --netlist build/netlist/amplifier.spice --process
+       ss --temp 125 --vdd 1.14 --seed 11``.
+   * - 75
+     - Sizing of the amplifier, Section 1, says that the copy reaches the
+       DAC within 0.5 % at every supply. That holds at 27 C (0.32 to 0.44 %
+       at tt), and at 125 C the DAC diode carries 0.78 % more than the copy
+       at tt, 1.2 V and 1.47 % more at ff, 1.26 V, because rtm sits 12 to
+       15 mV above rtd there. The comment of the top_copy branch in
+       haavo/circuit.py speaks of one finger of each top-source device,
+       where reference_fingers is 4.
+     - minor
+     - Proposed: correct both texts. The drift grid already holds the
+       mirror's error over temperature.
+     - Operating points of the schematic at the ten points, with the drain
+       currents of ref_diode, ref_mirror and the four dac_diode instances.
+
+The cases of Section 12 were checked again after the three changes. Their state
+is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 66 30
+
+   * - No.
+     - State after the changes
+     - Test or run
+   * - 62
+     - Closed by the guard of 4, and not by the guard of 3 (case 69). tt
+       seed 50 at 125 C, 1.26 V and ff seed 39 at -40 C, 1.26 V hold at the
+       codes that the bench now trims (15.2 Mohm at code 26, 10.95 Mohm at
+       code 23). The cascode adds two instances ahead of the tail, so these
+       seeds no longer draw the devices of Section 12.
+     - ``benches/latch.py`` with ``--seed 50`` and ``--seed 39`` at the two
+       points.
+   * - 63
+     - Open. At ff and 125 C the output common mode sits 43.6 mV below vocm
+       at 1.14 V and 57.3 mV below at 1.26 V, with 7 levels missed and the
+       gains printed negative. At ff, 27 C, 1.26 V it is 18.1 mV and passes.
+       The sizing step's grid still judges the latch code alone.
+     - ``benches/trim.py`` at the three points.
+   * - 64
+     - Open (case 71).
+     - As case 71.
+   * - 65
+     - Fixed. At tt and 27 C the DAC carries 1.0032 times the copy at
+       1.14 V and 1.0044 times at 1.26 V. The schematic's nominal latch
+       code is 28 at tt and 27 C at all three supplies and at -40 C, 1.26 V,
+       and 31 at ff, -40 C, 1.14 V, as at ff, 27 C, 1.2 V.
+     - Operating points, and ``benches/latch.py --code N`` on both sides of
+       each edge.
+   * - 66
+     - Fixed in the study. benches/mismatch_study.py prints the least guard
+       from the worst drift and the largest positive code error, and the
+       sizing step's verdict now reads "nominal drift". The key within_guard
+       of amplifier.json still judges the nominal drift alone.
+     - ``benches/mismatch_study.py --summary``.
+   * - 67
+     - Partly fixed. The nominal ss corner at -40 C gives figures at all
+       three supplies, and the samples do not (case 70).
+     - As case 70.
+   * - 68
+     - Open. ref_diode and ref_mirror stand at x = -1.8 and +16.4 um, and
+       the copy at -29.2 and -30.4 um beside the matched top row.
+     - As case 73.
+
+14. Cases of the equal-length load and the top-source reference
+---------------------------------------------------------------
+
+The cases below were found while the equal-length load, the top-source
+reference, the common-mode mirrors and the guard were sized, each by the run
+that the table names. They are listed in the following table, most serious
+first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 76
+     - The first equal-length load (2/2 um, twelve and six fingers) gave
+       53.9 dB over the swing at tt after extraction and 52.4 to 54.2 dB on
+       the 20 tt samples, so gain_swing_mismatch, met before, failed. Node X
+       moves with the output by the upper device's intrinsic gain, and the
+       lower device's weak-inversion triode conductance follows exp(-VX/VT).
+     - serious
+     - Fixed: both devices 3/3 um, eight and five fingers, which keeps the
+       drift within 2 codes and gives 56.8 dB at tt and 55.5 to 57.3 dB on
+       the samples.
+     - Working-tree sign-off runs; doc/reports/sizing.rst, Section 5.
+   * - 77
+     - One tt sample's output common mode reached 20.4 mV at the 0.9 V level
+       with the first common-mode mirrors (2/2 um and 1/2 um), which spoils
+       its gains, so gain_mid_mismatch failed. The 20 samples spread with a
+       standard deviation of 4.9 mV at mid-output.
+     - serious
+     - Fixed at tt: cm_mirror_p 4/4 um and cm_mirror_n 2/4 um, four times
+       the area at the same W/L, where the model put 60 % of the spread. The
+       20 tt samples reach at most 13.8 mV. At ss_hot and ff_cold the
+       samples still pass 20 mV (case 71).
+     - Sign-off run; model sensitivities of doc/reports/sizing.rst,
+       Section 6.
+   * - 78
+     - The uncascoded reference mirror's drain sat near vbt, about 0.5 V
+       above its diode's, so it carried 1.25 to 1.30 times the copy and 3.2 %
+       more from 1.14 to 1.26 V (model, tt). The nominal grid then held -2
+       codes at 1.26 V at every process, which the samples' own drift took
+       to -4.
+     - moderate
+     - Fixed: ref_cascode_diode and ref_cascode hold the mirror's drain
+       within 10 mV of the diode's, and the DAC takes the copy within 0.5 %
+       at both supply ends. The latch code was re-centred by the DAC diode.
+     - tests/test_stage.py (copy against the DAC diode at five points);
+       drift grid of ``haavo size``.
+   * - 79
+     - The reference mirror drawn as sixteen 2/2 um fingers, to cut its
+       mismatch, ran so deep in weak inversion that the model's latch code
+       fell 22 codes at ff and 125 C.
+     - moderate
+     - Not used: the mirror is 4/4 um fingers at the copy's own density, and
+       its area comes from the copy's four fingers.
+     - benches/load_study.py runs of that reference; drift grid.
+   * - 80
+     - The complementary common-mode sensing moves the 0.3/0.9 V levels by
+       about +14 mV at ss_hot and -17 mV at ff_cold against mid-output, so
+       no replica holds the model's error within 15 mV at both corners, and
+       at ff and 125 C it reaches -44 to -58 mV.
+     - moderate
+     - Open (signoff/pending, project:cm:model_error): 16.3 and 17.0 mV at
+       the two corners in the model. The sensing needs a less curved
+       characteristic, or a replica that copies the load's split of current.
+     - Replica scans of doc/reports/sizing.rst, Section 6.
+   * - 81
+     - After the device list changed, the cmfb trunk no longer ran under the
+       MIM column, and the two stacked 21 by 21 um MIMs were taller than the
+       block.
+     - moderate
+     - Fixed: the router anchors the trunks of the MIM nets at the column's
+       x, the sheet starts on the bottom-plate trunk, and the MIMs are 30 by
+       14.7 um, of the same area.
+     - tests/test_layout.py (MIMs on their trunks); DRC and LVS of the
+       sign-off.
+   * - 82
+     - Ntap pieces beside the DAC's guard ring, 0.805 um wide, left 0.104 um2
+       of diffusion, under Act.d (0.122 um2), and DRC failed.
+     - moderate
+     - Fixed: a piece whose diffusion falls under Act.d is left out.
+     - tests/test_layout.py (tap area against Act.d, no diffusion under
+       Act.d in the amplifier); DRC of the sign-off.
+   * - 83
+     - The DAC diode drawn as one device of 68 fingers made a row of 299 um,
+       and the block grew to 15927 um2.
+     - minor
+     - Fixed: the diode is four repeated instances of 13 fingers.
+     - Sign-off area, 8284.2 um2.
+   * - 84
+     - A study run whose design was rebuilt while it ran gave drifts of -31
+       codes (ff, seed 35), because its workers had loaded the earlier
+       device list.
+     - minor
+     - The study files record the design's hash before and after, and every
+       figure of the reports comes from a run on an unchanged design.
+     - doc/reports/prediction.rst, Section 6.1.

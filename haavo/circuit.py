@@ -86,7 +86,7 @@ def devices(design=None):
     if reference not in REFERENCES:
         raise design_file.DesignError(f"dac reference {reference!r} is not one of {', '.join(REFERENCES)}")
     if reference == "top_copy":
-        # one finger of each top-source device from vbp, so the DAC follows the top current
+        # a copy of the top source from vbp, reference_fingers wide, so the DAC follows the top current
         fingers = dac.get("reference_fingers", 1)
         add("top_lower", "ref_top_lower", "bias", "rtx", "vbp", "vdd", fingers=fingers)
         add("top_upper", "ref_top_upper", "bias", "rtc", "vbp", "rtx", fingers=fingers)

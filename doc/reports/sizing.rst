@@ -39,8 +39,9 @@ requirement that an earlier cut missed, are listed in the following table.
        mirror of 4/4 um fingers (ref_diode, ref_cascode_diode, ref_mirror,
        ref_cascode), into the DAC diode (4 instances of 13 units)
      - The latch current follows the top current (Section 4). The cascode
-       holds the mirror's drain at the diode's voltage, so the copy reaches
-       the DAC within 0.5 % at every supply.
+       holds the mirror's drain near the diode's voltage, so the copy reaches
+       the DAC within 0.5 % at 27 C at both supply ends, and within 1.5 % at
+       125 C.
    * - DAC
      - 72 base units and 63 codes of 1/4 um units
      - One LSB is 54 to 59 nA, about 1 % of the latch current. The latch
