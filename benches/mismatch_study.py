@@ -10,7 +10,6 @@ import csv
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 # One BLAS thread a worker, or each worker's numpy takes every core
@@ -22,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from haavo import bench, measure, predict, size, stage, tables, trim  # noqa: E402
 from haavo import design as design_file  # noqa: E402
 from haavo.views.spice import NETLIST as SCHEMATIC  # noqa: E402
-from prediction_study import search_from, seeds  # noqa: E402
+from prediction_study import search_from, seeds, write_rows  # noqa: E402
 
 PROCESSES = ("tt", "ss", "ff")
 # every point of the sizing step's drift grid but the trim's own
@@ -121,14 +120,7 @@ def one(job):
 def run(args):
     jobs = [(args.netlist, process, seed, args.dir, args.search) for process in args.process for seed in args.seeds]
     started = time.perf_counter()
-    with open(args.out, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, FIELDS)
-        writer.writeheader()
-        with ProcessPoolExecutor(args.workers) as pool:
-            for row in pool.map(one, jobs):
-                writer.writerow(row)
-                handle.flush()
-                print(" ".join(f"{key}={row.get(key, '')}" for key in FIELDS), flush=True)
+    write_rows(args.out, FIELDS, one, jobs, args.workers)
     print(f"{len(jobs)} samples in {time.perf_counter() - started:.0f} s")
     return 0
 

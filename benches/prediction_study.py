@@ -81,15 +81,21 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="CSV file of the results")
     args = parser.parse_args(argv)
     jobs = [(args.netlist, process, seed, args.dir) for process in args.process for seed in (args.seeds or [None])]
-    with open(args.out, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, FIELDS)
+    write_rows(args.out, FIELDS, one, jobs, args.workers)
+    return 0
+
+
+def write_rows(out, fields, job, jobs, workers):
+    """Runs the jobs side by side and writes each row to the CSV file and the
+    terminal as it arrives."""
+    with open(out, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fields)
         writer.writeheader()
-        with ProcessPoolExecutor(args.workers) as pool:
-            for row in pool.map(one, jobs):
+        with ProcessPoolExecutor(workers) as pool:
+            for row in pool.map(job, jobs):
                 writer.writerow(row)
                 handle.flush()
-                print(" ".join(f"{key}={row.get(key, '')}" for key in FIELDS), flush=True)
-    return 0
+                print(" ".join(f"{key}={row.get(key, '')}" for key in fields), flush=True)
 
 
 if __name__ == "__main__":
