@@ -87,15 +87,18 @@ def main(argv=None):
 
 def write_rows(out, fields, job, jobs, workers):
     """Runs the jobs side by side and writes each row to the CSV file and the
-    terminal as it arrives."""
+    terminal as it arrives. Returns the rows."""
+    rows = []
     with open(out, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fields)
         writer.writeheader()
         with ProcessPoolExecutor(workers) as pool:
             for row in pool.map(job, jobs):
+                rows.append(row)
                 writer.writerow(row)
                 handle.flush()
                 print(" ".join(f"{key}={row.get(key, '')}" for key in fields), flush=True)
+    return rows
 
 
 if __name__ == "__main__":

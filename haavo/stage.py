@@ -160,9 +160,15 @@ class OperatingPoint:
     capacitors: list = field(default_factory=list)
 
     def element(self, name):
-        """The merged element that holds a device, by its name or the start of it."""
-        for element, values in zip(self.elements, self.values):
-            if any(held == name or held.startswith(name) for held in element.names):
+        """The merged element that holds a device, by its name or, where no
+        device has that name, the start of it. The exact name goes first,
+        because cm_mirror_p is also the start of cm_mirror_p_diode."""
+        pairs = list(zip(self.elements, self.values))
+        for element, values in pairs:
+            if name in element.names:
+                return element, values
+        for element, values in pairs:
+            if any(held.startswith(name) for held in element.names):
                 return element, values
         raise StageError(f"no device {name} in the stage")
 

@@ -58,6 +58,19 @@ def test_gain_and_rout_follow_the_schematic(schematic, points, level):
     assert modelled.output_cm == pytest.approx(simulated.cm, abs=1e-3)
 
 
+def test_element_takes_the_exact_name_before_a_longer_one(points):
+    middle = points[measure.MID]
+    mirror, _ = middle.element("cm_mirror_p")
+    diode, _ = middle.element("cm_mirror_p_diode")
+    assert mirror.names == ["cm_mirror_p"] and diode.names == ["cm_mirror_p_diode"]
+    assert middle.element("input_p")[0].names[0].startswith("input_p")
+
+
+def test_unknown_element_fails(points):
+    with pytest.raises(stage.StageError, match="no device"):
+        points[measure.MID].element("no_such_device")
+
+
 def test_side_formulas_hold_at_mid_output(points):
     middle = points[measure.MID]
     assert middle.stage().rout == pytest.approx(middle.rout(), rel=1e-3)
