@@ -1272,3 +1272,105 @@ first.
      - The study files record the design's hash before and after, and every
        figure of the reports comes from a run on an unchanged design.
      - doc/reports/prediction.rst, Section 6.1.
+
+15. Cases of the output branch at half current and the narrow sensing
+---------------------------------------------------------------------
+
+The cases below were found while the output branch and the common-mode
+sensing were sized for the gain over the swing, each by the run that the
+table names. The change is one of sizes on the same circuit, so it had no
+separate review. The cases are listed in the following table, most serious
+first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 85
+     - gain_swing failed at ss_hot with 50.7 dB after extraction. At the
+       0.3 V side node X sat 16 mV below the 0.9 V side and the net
+       conductance at X rose to 7.7 uS, so the load gave 4.8 Mohm. At the
+       0.9 V side, at 1.14 V, the top source's upper device had 0.23 V
+       across it and gave 3.6 Mohm.
+     - serious
+     - Fixed: top upper device 8/16 um (about 0.8 uA a side at tt), load
+       3/3 um with four and two fingers, cross pair 1/1 um x6. 56.3 dB at
+       ss_hot on the schematic, 56.2 dB after extraction, and 55.25 dB on
+       the least of 20 ss_hot samples.
+     - Sign-off run; benches/swing_study.py; benches/corner_samples.py
+       at ss_hot (doc/reports/sizing.rst, Section 5).
+   * - 86
+     - The complementary common-mode sensing left +16.3 mV at ss_hot and
+       -17.0 mV at ff_cold in the model. The NMOS sensing device works in
+       triode at the 0.9 V level, more so at 1.14 V, and the two halves'
+       excess currents at +-0.3 V move apart over process and temperature.
+       3 of 12 samples at those corners passed the bench's 20 mV, which
+       spoils their gains.
+     - serious
+     - Fixed at the corners: six 0.15/4 um PMOS fingers against the 0.3/4 um
+       NMOS half, references of two units, cm_mirror_p 8/4 um, a replica of
+       seven and five fingers with five units. 3.9, 5.7 and 7.8 mV on the
+       schematic, at most 18.8 mV on the 20 ss_hot samples and 14.7 mV on
+       the 20 ff_cold samples. The fix leans on the kit's model of its
+       narrowest PMOS devices at the corners.
+     - benches/corner_samples.py at ss_hot and ff_cold; sign-off's tt
+       samples.
+   * - 87
+     - With minimum-width NMOS sensing halves the bench's source stepping
+       failed at ff and -40 C with KLU and with the sparse solver, so every
+       ff_cold bench fell back to gmin stepping, about 8 minutes against
+       5 s, and the sign-off's trim bench at ff_cold on the extracted netlist
+       passed its 20 minutes.
+     - serious
+     - Fixed: the NMOS halves stay 0.3/4 um, and the trim bench at ff_cold
+       converges on its first solver again. The PMOS halves keep the
+       minimum width.
+     - Working-tree sign-off run; trim bench at ff_cold.
+   * - 88
+     - At 125 C the model's common-mode error reaches -14 mV at tt and -33 to
+       -35 mV at ff, at every supply, so the trim bench's gains would be
+       spoiled at ff. No sign-off corner is hot and fast.
+     - moderate
+     - Open: the sensing balances at the corners and at -40 and 27 C, not at
+       125 C with a fast process. The PTAT front end's sweep runs at ff and
+       125 C, so its issue must measure the amplifier there.
+     - Model grid scan of doc/reports/sizing.rst, Section 6.
+   * - 89
+     - With the guard of 4 the worst mismatch samples (ss seeds 14 and 18 at
+       -40 C and 1.14 V, ff seed 3 at 125 C and 1.14 V) hold their code
+       exactly one below their latch code there. A code error of +1, seen
+       once in 60 samples of the earlier design, would latch such a sample.
+     - moderate
+     - Open: no error was positive on the 60 samples searched, and the
+       points are not sign-off corners. A guard of 5 costs about 0.4 dB of
+       gain over the swing at ss_hot in the model.
+     - benches/mismatch_study.py with --search (doc/reports/sizing.rst,
+       Section 4.3).
+   * - 90
+     - The fault lower_device_shrunk cannot be planted in a copy of the
+       design file, because sizing a design with the lower device halved
+       fails at the trim step: the DAC's lowest code already latches it.
+     - minor
+     - The patch halves the device in the netlist writer and the layout
+       after the sizing step, as cross_coupled_double does, so the
+       prediction and the trimmed code keep the clean design's.
+     - Fault run of the sign-off.
+   * - 91
+     - The model reads the phase margin 3.9 to 4.4 degrees above the
+       schematic with this design, against 3.4 to 3.8 before.
+     - minor
+     - None: the sizing keeps 70 degrees in the model for 66 on the
+       schematic and after extraction.
+     - doc/reports/sizing.rst, Section 3.
+   * - 92
+     - OperatingPoint.element() matched a device by the start of its name
+       first, so element("cm_mirror_p") gave cm_mirror_p_diode. No figure of
+       the tool asked for such a name.
+     - minor
+     - Fixed: the exact name is looked up first.
+     - tests/test_stage.py, element tests.

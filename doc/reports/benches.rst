@@ -311,7 +311,10 @@ compensation the same runs gave 2.16 and 2.42 mV at the end.
 6. Crossings
 ------------
 
-The crossings of the final design were run on the schematic netlist
+This section and Sections 8 and 9 were run on the design before the output
+branch and the common-mode sensing were changed (doc/reports/sizing.rst,
+Sections 5 and 6). Section 10 holds the crossings of the present design.
+The crossings of that design were run on the schematic netlist
 (build/netlist/amplifier.spice, SHA-256 64737804a924, made from
 build/design/amplifier.json, SHA-256 d98d7290caba). These are schematic runs,
 made once and outside CI. Each bench held the code that it trims itself for
@@ -667,3 +670,74 @@ ramp stops, the common mode dips by 0.22 mV at ff_cold and 0.29 mV at
 ss_hot, well inside the band, and returns to within 0.05 mV in 0.63 and
 1.31 us. The intermediate design ended at -0.317 and 5.644 mV, with a peak
 difference of 159 mV at ff_cold.
+
+10. Crossings of the present design
+-----------------------------------
+
+The crossings were run again on the schematic netlist of the present design
+(build/studies/final_trim/amplifier.spice, SHA-256 c2cfbce52b78), once and
+outside CI, with one ngspice thread per run and at most two runs side by
+side on a machine shared with other jobs. Each bench held the code that it
+trims itself for 27 C and 1.2 V. The runs were (each with ``--dir`` in
+build/studies/crossings)::
+
+   python3 benches/trim.py --netlist build/studies/final_trim/amplifier.spice --process ff --temp -40 --vdd 1.26 --capacitors bcs
+   python3 benches/trim.py --netlist build/studies/final_trim/amplifier.spice --process ss --temp 125 --vdd 1.14 --capacitors wcs
+   python3 benches/latch.py --netlist build/studies/final_trim/amplifier.spice --process ff --temp 125 --vdd 1.14
+   python3 benches/latch.py --netlist build/studies/final_trim/amplifier.spice --process ss --temp -40 --vdd 1.14
+   python3 benches/latch.py --netlist build/studies/final_trim/amplifier.spice --process ss --temp -40 --vdd 1.14 --seed 14
+   python3 benches/latch.py --netlist build/studies/final_trim/amplifier.spice --process ss --temp -40 --vdd 1.14 --seed 18
+   python3 benches/latch.py --netlist build/studies/final_trim/amplifier.spice --process ff --temp 125 --vdd 1.14 --seed 3
+   python3 benches/supply_ramp.py --netlist build/studies/final_trim/amplifier.spice --process ff --temp -40 --vdd 1.26
+   python3 benches/supply_ramp.py --netlist build/studies/final_trim/amplifier.spice --process ss --temp 125 --vdd 1.14
+
+The printed figures are listed in the following table. The seeds are the samples
+whose model drift is the worst of the sizing report's Section 4.3: seeds 14
+and 18 at ss, -40 C and 1.14 V, and seed 3 at ff, 125 C and 1.14 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - Run
+     - Figures
+     - Time, s
+   * - trim, ff_cold, best-case capacitors
+     - code 27, gain 73.7 / 61.4 dB, UGF 10.24 MHz, phase margin 64.7
+       degrees, common-mode error 7.8 mV, common-mode phase margin 80.0
+       degrees
+     - 15.9
+   * - trim, ss_hot, worst-case capacitors
+     - code 22, gain 68.8 / 56.3 dB, UGF 6.07 MHz, phase margin 66.5
+       degrees, common-mode error 5.7 mV, common-mode phase margin 98.6
+       degrees
+     - 16.6
+   * - latch, ff, 125 C, 1.14 V
+     - code 27, least output resistance 22.2 Mohm, no level latched
+     - 4.7
+   * - latch, ss, -40 C, 1.14 V
+     - code 22, no figure: the third solver finds levels 4, 3, 2, 6 and 7
+       (20.8 to 195 Mohm) but no operating point at levels 5 and 1
+     - 188.7
+   * - latch, ss, -40 C, 1.14 V, seed 14
+     - code 15, no figure, as above
+     - 212.9
+   * - latch, ss, -40 C, 1.14 V, seed 18
+     - code 15, no figure, as above
+     - 247.9
+   * - latch, ff, 125 C, 1.14 V, seed 3
+     - code 33, least output resistance 24.2 Mohm, no level latched
+     - 5.8
+   * - supply ramp, ff_cold
+     - code 27, common mode settles (final -0.77 mV, settle 0 us)
+     - 6.5
+   * - supply ramp, ss_hot
+     - code 22, common mode settles (final 1.28 mV, settle 0 us)
+     - 4.8
+
+The capacitor corners move the phase margin by less than 1 degree and the
+unity-gain frequency by less than 0.4 MHz. At ss, -40 C and 1.14 V the
+bench finds no operating point at two of the seven levels with any of its
+solvers, so that crossing has no verdict on the schematic
+(signoff/pending, project:study:ss_cold_samples). The model holds 20.8 Mohm
+there for the nominal design.

@@ -239,8 +239,11 @@ three codes around the prediction, which is what makes the code error known.
 6. Drift of mismatch samples
 ----------------------------
 
-This section applies to the design of design/amplifier.toml with the
-equal-length load of 3/3 um (lower device 8 fingers, upper device 5 fingers).
+This section applies to the design before the output branch of the sizing
+report's Section 5 was changed: the equal-length load of 3/3 um (lower device
+8 fingers, upper device 5 fingers), the top source's upper device 8/8 um and
+the cross pair 2/1 um. The samples of the present design are in the sizing
+report, Section 4.3.
 The DAC is referred to a four-finger copy of the top source, which enters a
 cascoded NMOS mirror (ref_diode, ref_cascode_diode, ref_mirror and
 ref_cascode, each 4/4 um with four fingers) and is mirrored into the DAC diode

@@ -11,8 +11,9 @@ Sizing of the amplifier
 
 The stage is the folded negative-resistance amplifier of the first cut
 (doc/reports/first_cut.rst). Its load is an NMOS self-cascode whose lower and
-upper devices have one length, and the trim DAC is referred to a copy of the
-top source. The parts that the sizing step set, each against a row or a
+upper devices have one length, the output branch carries about a sixth of the
+input pair's current, and the trim DAC is referred to a copy of the top
+source. The parts that the sizing step set, each against a row or a
 requirement that an earlier cut missed, are listed in the following table.
 
 .. list-table::
@@ -23,51 +24,57 @@ requirement that an earlier cut missed, are listed in the following table.
      - Size
      - Reason
    * - Load, lower device
-     - 3/3 um, 8 fingers a side
-     - Weak-inversion triode device from vss to X. Node X sits at 2.6 to
-       3.4 VT at the three corners.
+     - 3/3 um, 4 fingers a side
+     - Triode device from vss to X. Four fingers keep the conductance that
+       the cross pair cancels small, so the motion of X over the swing spoils
+       the cancellation less (Section 5).
    * - Load, upper device
-     - 3/3 um, 5 fingers a side
+     - 3/3 um, 2 fingers a side
      - The lower device's length, so the two thresholds track over
        temperature and process, and 3 um long for its intrinsic gain at the
-       ends of the swing (Section 5).
+       ends of the swing. The finger ratio, with the cross pair's size, holds
+       the latch code within 2 codes over the grid (Section 4).
    * - Top source
-     - 2 uA a side, upper device 8/8 um
-     - Half the input current, so the output resistance doubles.
+     - upper device 8/16 um, 2 fingers a side
+     - About 0.8 uA a side at tt, so the top source and the load both give
+       more resistance at the ends of the swing (Section 5).
+   * - Cross-coupled pair
+     - 1/1 um, 6 fingers a side
+     - Weak inversion. Its small capacitance at X keeps the pole at X near
+       20 MHz at tt, so the phase margin stays at 70 degrees in the model.
    * - DAC reference
      - Four-finger copy of the top source from vbp, into a cascoded NMOS
        mirror of 4/4 um fingers (ref_diode, ref_cascode_diode, ref_mirror,
-       ref_cascode), into the DAC diode (4 instances of 13 units)
+       ref_cascode), into the DAC diode (4 instances of 10 units)
      - The latch current follows the top current (Section 4). The cascode
-       holds the mirror's drain near the diode's voltage, so the copy reaches
-       the DAC within 0.5 % at 27 C at both supply ends, and within 1.5 % at
-       125 C.
+       holds the mirror's drain near the diode's voltage at both supply ends.
    * - DAC
      - 72 base units and 63 codes of 1/4 um units
-     - One LSB is 54 to 59 nA, about 1 % of the latch current. The latch
-       code at 27 C and 1.2 V is 26, 28 and 31 at ss, tt and ff.
+     - One LSB is 37 to 41 nA, about 1 % of the latch current. The latch
+       code at 27 C and 1.2 V is 27, 29 and 32 at ss, tt and ff.
    * - Guard
      - 4 codes
-     - Covers the worst mismatch sample's own drift over the grid (3 codes
-       down) and the largest positive code error of the prediction (1 code),
-       Section 4.3.
+     - Covers the worst mismatch sample's own drift over the grid (4 codes
+       down) with the prediction's code error, which was 0 or -1 on every
+       sample searched (Section 4.3).
+   * - Common-mode sensing
+     - NMOS halves 0.3/4 um, PMOS halves 0.15/4 um x6, references of two
+       units each, cm_mirror_p 8/4 um
+     - Six minimum-width PMOS fingers against the NMOS half, and the wider
+       mirror, hold the output common-mode error within 8 mV at the three
+       corners in the model (Section 6).
    * - cmfb replica
-     - 3/3 um, 6 and 6 fingers, three units of standing current
-     - Least common-mode error over the three corners in the model
-       (Section 6).
+     - 3/3 um, 7 and 5 fingers, five units of standing current
+     - Least common-mode error over the three corners in the model.
    * - Common-mode mirrors
-     - cm_mirror_p 4/4 um, cm_mirror_n 2/4 um
-     - Their mismatch moved the output common mode of a mismatch sample by
-       0.6 to 0.8 mV a mV (Section 6).
+     - cm_mirror_p 8/4 um, cm_mirror_n 2/4 um
+     - Their mismatch moves the output common mode of a mismatch sample.
    * - Miller capacitors
      - 30 x 14.7 um MIM, about 0.67 pF each
      - Compensate the common-mode loop. Wide and short, so the two fit stacked
        over the block.
 
-The start-up circuit of the earlier replica multiplier is gone, because the
-copy of the top source is biased from vbp, which ibias sets, and has no
-state without current. The sizes and their reasons are in
-design/amplifier.toml.
+The sizes and their reasons are in design/amplifier.toml.
 
 2. Sizing step
 --------------
@@ -125,7 +132,7 @@ it holds are listed in the following table.
 
 The whole step, with the 27 grid points, took 36 s on two cores
 (``taskset -c 0,1`` on size.run with two workers, as ``haavo size`` runs on a
-machine of two cores, on the design of this report).
+machine of two cores, on the design before the change of Section 5).
 
 3. Results on the schematic
 ---------------------------
@@ -140,7 +147,8 @@ supply and temperature::
 
 The results are listed in the following table, with the model's figures from
 ``python3 -m haavo size`` beside them. The search found the predicted code at
-every corner, so the code error is 0.
+every corner, so the code error is 0. The runs used a copy of the netlist
+in build/studies/final_trim.
 
 .. list-table::
    :header-rows: 1
@@ -155,85 +163,85 @@ every corner, so the code error is 0.
      - ff_cold model
      - limit
    * - latch / trimmed code
-     - 28 / 23
-     - 28 / 23
-     - 26 / 21
-     - 26 / 21
-     - 31 / 26
-     - 31 / 26
-     - 
+     - 29 / 24
+     - 29 / 24
+     - 27 / 22
+     - 27 / 22
+     - 32 / 27
+     - 32 / 27
+     -
    * - gain at mid-output, dB
+     - 72.4
+     - 72.5
      - 68.8
-     - 68.8
-     - 64.2
-     - 64.2
-     - 70.2
-     - 70.5
+     - 68.7
+     - 73.7
+     - 73.9
      - 60
    * - gain over 0.3 to 0.9 V, dB
-     - 57.0
-     - 57.0
-     - 50.8
-     - 50.8
-     - 56.4
-     - 56.5
+     - 61.0
+     - 61.0
+     - 56.3
+     - 56.3
+     - 61.4
+     - 61.5
      - 54
    * - least output resistance, Mohm
-     - 15.7
-     - 15.7
-     - 9.72
-     - 9.74
-     - 12.0
-     - 12.1
+     - 25.6
+     - 25.6
+     - 18.9
+     - 18.9
+     - 21.9
+     - 22.0
      - 0.001
    * - unity-gain frequency, MHz
-     - 8.18
-     - 8.46
-     - 6.36
-     - 6.57
-     - 10.1
-     - 10.4
+     - 8.04
+     - 8.32
+     - 6.28
+     - 6.49
+     - 9.90
+     - 10.23
      - 5
    * - phase margin, deg
-     - 66.5
-     - 70.2
-     - 66.8
-     - 70.6
      - 65.9
-     - 69.3
+     - 70.1
+     - 65.8
+     - 70.2
+     - 65.5
+     - 69.4
      - 60
    * - supply current, uA
-     - 45.7
-     - 45.7
-     - 38.3
-     - 38.3
-     - 57.5
-     - 57.6
+     - 43.4
+     - 43.4
+     - 35.2
+     - 35.2
+     - 57.7
+     - 57.7
      - 80
    * - output common-mode error, mV
-     - 4.0
-     - 4.0
-     - 16.4
-     - 16.3
-     - 17.0
-     - 17.0
+     - 3.9
+     - 3.9
+     - 5.7
+     - 5.5
+     - 7.8
+     - 7.7
      - 20
    * - common-mode phase margin, deg
-     - 79.6
-     - 
-     - 89.7
-     - 
-     - 69.6
-     - 
+     - 90.2
+     -
+     - 96.9
+     -
+     - 81.8
+     -
      - 45
 
-The model reads the phase margin 3.4 to 3.8 degrees high and the unity-gain
-frequency 0.2 to 0.4 MHz high, in part because the tables hold no junction
-capacitance. Every other figure agrees within 0.5 dB, 0.1 uA and 0.2 mV. The
-crossings and the temperature sweeps from -40 to 125 C on the schematic
-(doc/reports/benches.rst, Sections 6, 8 and 9) were run with a guard of 3,
-so with the code held one code nearer the latch than this design holds it,
-and no level latches in any of them.
+
+The model reads the phase margin 3.9 to 4.4 degrees high and the unity-gain
+frequency 0.2 to 0.3 MHz high, in part because the tables hold no junction
+capacitance. Every other figure agrees within 0.2 dB, 0.1 Mohm, 0.1 uA and
+0.2 mV. The crossings and the temperature sweeps from -40 to 125 C on the
+schematic (doc/reports/benches.rst, Sections 6, 8 and 9) were run on the
+design before the change of Section 5, not on this one.
 
 4. Latch-code drift
 -------------------
@@ -266,15 +274,15 @@ the design of this report). The guard is 4 codes.
      - 0
      - 0
      - 0
-     - 0
      - +1
+     - 0
      - +1
      - +1
    * - ss
      - -2
      - -2
      - -1
-     - -1
+     - 0
      - 0
      - 0
      - +1
@@ -283,16 +291,16 @@ the design of this report). The guard is 4 codes.
    * - ff
      - 0
      - 0
-     - 0
-     - 0
+     - +1
      - 0
      - 0
      - +1
-     - +1
-     - +1
+     - -1
+     - -1
+     - -1
 
 The worst drift down is -2 codes at ss, -40 C and 1.14 V, and the worst drift
-up is +1 code at 125 C. Every point was solved.
+up is +1 code (first at tt, 27 C and 1.26 V). Every point was solved.
 
 In weak inversion, with equal thresholds, the lower load device carries the
 input, cross and top currents and the upper device the top current alone, so
@@ -304,18 +312,20 @@ n VT enters node X and moves with temperature and process, which no reference
 of one temperature coefficient follows. These are the reasons for the
 equal-length load and the top-source copy. They hold for the named sizes
 only, because the cross pair's slope factor and moderate inversion leave a
-term that depends on the size ratio (Section 4.2).
+term that depends on the size ratio (Sections 4.2 and 5.2).
 
 4.2 Load and reference variants
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each load geometry and reference was tried in the model by
+These variants were studied before the output branch of Section 5 was
+chosen, so every row keeps the earlier top source (8/8 um upper device) and
+cross pair (2/1 um). Each load geometry and reference was tried in the model by
 benches/load_study.py, which builds the variant from the design file, centres
 the DAC on the variant's latch current at tt, trims and measures the three
 corners and solves the drift grid, with a guard of 4. The 2/2 um rows keep
 the earlier bias mirror and cmfb standing current, every top-source copy is
 this design's cascoded one, and each replica was scaled with its load and
-tuned only in this design. The results are listed in the following table
+tuned only in that design. The results are listed in the following table
 (``python3 benches/load_study.py --tables``, its variants run again after the
 reference was cascoded). The common-mode error is the largest of the three
 corners.
@@ -420,7 +430,7 @@ corners.
      - 56.3
      - 69.0
      - 22.6
-   * - 3/3 x8, 3/3 x5 (this design)
+   * - 3/3 x8, 3/3 x5 (before Section 5)
      - top copy
      - 5.60
      - -2 (ss -40 C 1.14 V)
@@ -476,7 +486,7 @@ lengths the size ratio sets what is left of the temperature term: at 2/2 um,
 four upper fingers drift down at 125 C, eight drift up there, and six hold within
 2 codes.
 
-Three references were studied on this design's load. The replica multiplier
+Three references were studied on that load. The replica multiplier
 drifts -17 to +22 codes and leaves 9 points unsolved. A plain copy of ibias
 gives -2 to +2 codes, nearly as close as the top-source copy, because the top
 source is itself a copy of ibias through the PMOS reference. The top-source
@@ -493,87 +503,556 @@ A mismatch sample drifts on its own, because a random threshold difference
 between its load devices, or between the top-source copy and the DAC's
 mirror, is followed by no shared reference and moves as 1/T. Its predicted
 latch code and its drift over the grid, with its inferred threshold shifts
-held in the model, were found for 60 samples at each process
-(benches/mismatch_study.py, doc/reports/prediction.rst, Section 6). The
-worst drift down is -3 codes (ss, seeds 31, 44 and 53, at -40 C and 1.14 V),
-and the worst up is +3 codes at 125 C. A search of the schematic on seeds 1
-to 20 found one code error of +1 (ss, seed 10), and every other error was 0
-or -1. The guard must keep the held code below the latch code when the worst
-drift and the worst positive error meet, so it is 4 codes.
+held in the model, were found for 20 samples at each process (seeds 1 to 20),
+and the schematic was searched from each prediction::
 
-The spread of the samples' latch codes sets their drift, so the reference was
-made larger where the model's sensitivities put the spread. With a copy of
-one finger into a 4/4 um NMOS mirror of one finger, the predicted latch codes
-of the 60 tt samples ran from 21 to 39 in a first run of the study on this
-load, and the mirror's threshold mismatch moved the latch code by 1.9 codes a
-mV, the largest term. The copy of four fingers into a mirror of four fingers,
-with the DAC diode four times as large, gives 24 to 34 in this design. The
-cascode came next: without it, the mirror's drain sat near vbt,
-its current rose 3.2 % from 1.14 to 1.26 V against the copy (model, tt), and
-the nominal grid held -2 codes at 1.26 V at every process, which the samples'
-own drift took to -4 (prediction.rst, Section 6.5).
+   python3 benches/mismatch_study.py --process tt ss ff --seeds 1-20 --search --workers 3 --dir build/studies/mismatch_k1/run5 --out build/studies/mismatch_k1/search_all.csv
 
-The DAC's range brackets every sample's latch code at every point of the
-grid (19 to 39) with at least 4 codes to spare at each end, and the latch
-code of every nominal point (26 to 32).
+The results are listed in the following table.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 30 30
+
+   * - Process
+     - Predicted latch codes at 27 C, 1.2 V
+     - Worst drift down and up, codes
+     - Code errors of the search
+   * - tt
+     - 22 to 35
+     - -3, +3
+     - 15 of 0, 5 of -1
+   * - ss
+     - 20 to 32
+     - -4 (seeds 14 and 18, -40 C, 1.14 V), +3
+     - 17 of 0, 3 of -1
+   * - ff
+     - 25 to 38
+     - -4 (seed 3, 125 C, 1.14 V), +3
+     - 17 of 0, 3 of -1
+
+The guard must keep the held code below the latch code when the worst drift
+and the worst positive code error meet. No error was positive, so a guard of
+4 codes holds the worst samples one code below their latch code at the point
+of their worst drift, with nothing to spare. The earlier design's study of 60
+samples a process had found one error of +1 in 60 (doc/reports/prediction.rst,
+Section 6), so this guard leaves no room for such a sample at -40 C and
+1.14 V at ss. That point is not a sign-off corner, and the entry stands in
+doc/design_review.rst. The 24 tt samples of a first run without the search
+(seeds 1 to 24) gave the same spread, 22 to 35.
+
+The reference was sized where the model's sensitivities put the spread. With
+a copy of one finger into a 4/4 um NMOS mirror of one finger, the mirror's
+threshold mismatch moved the latch code by 1.9 codes a mV, the largest term,
+so the copy and the mirror have four fingers each. The cascode holds the
+mirror's drain at the diode's voltage, because without it the copy's current
+rose 3.2 % from 1.14 to 1.26 V (prediction.rst, Section 6.5).
+
+The DAC's range brackets every sample's latch code at every point of the grid
+(16 to 41) and the latch code of every nominal point (25 to 33). The lowest
+trimmed code of a sample is 15, and the highest latch code leaves 22 codes
+above it.
 
 5. Gain over the swing
 ----------------------
 
-The gain at the ends of the swing is set by how far node X moves while the
-output swings. The lower load device is in weak-inversion triode, so its
-conductance falls as exp(-VX/VT), and the 12 mV by which X moves from the
-0.3 V level to the 0.9 V level at tt changes it by about a third. The
-cancellation at X then holds at mid-output only, and the net conductance D
-runs from positive at the 0.3 V side to negative at the 0.9 V side. X moves
-by the Equation 4 ratio of the paper on negative resistance with self-cascode
-transistors, so the upper device's intrinsic gain is the lever, and with the
-lengths equal it sets the lower device's length too. The attempts are listed
-in the following table (model, tt, each with its own replica and DAC
-centring, a guard of 2 unless the row says otherwise; phase margin from the
-model, which reads 3.4 to 3.8 degrees above the schematic).
+5.1 What limits it
+~~~~~~~~~~~~~~~~~~
+
+At ss_hot the earlier output branch (top source 8/8 um upper device, load
+3/3 um with 8 and 5 fingers, cross pair 2/1 um) gave 50.8 dB at the 0.3/0.9 V
+level in the model and 50.7 dB after extraction. Taken side by side at that
+level, each half of the output resistance was held down by one device:
+
+- At the 0.3 V side, node X sits 16 mV lower than at the 0.9 V side, and the
+  lower load device's conductance rises with it. The net conductance at X is
+  then 7.7 uS against 0.9 uS at mid-output, so the load gives 4.8 Mohm.
+- At the 0.9 V side, at 1.14 V, the top source's upper device has 0.23 V
+  across it and its conductance is 312 nS against 27 nS at mid-output, so the
+  top source gives 3.6 Mohm. Its self-cascode boosts it by 1.13 only, because
+  the lower device's W/L is eight times the upper device's.
+
+How far X moves is set by the load's upper device, whose intrinsic gain rises
+with its length, and by how much current the lower device carries, because
+the conductance that the cross pair cancels grows with it. Both sides
+therefore gain from less current in the output branch, the top source's from
+its own resistance and the load's from a smaller lower device. The cost is
+the pole at X, where the upper device's transconductance falls with its
+current, and the latch-code drift, which moves with the ratio of the load's
+devices (Section 4).
+
+5.2 Attempts
+~~~~~~~~~~~~
+
+Each attempt was run in the model by benches/swing_study.py
+(``python3 benches/swing_study.py --tables``, run as two commands of four
+variants each). It changes the named devices of the earlier output branch, whose
+common-mode sensing it keeps, chooses the cmfb replica and its
+standing current for the least common-mode error at the three corners,
+centres the DAC on the latch current at tt, trims and measures each corner
+with a guard of 4, and solves the drift grid. The attempts are listed in the
+following table. The load's two devices keep one length in every attempt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 30
+   :widths: 20 40 40
 
-   * - Load (lower, upper)
-     - gain over the swing at tt, dB
-     - phase margin at tt, deg
+   * - Attempt
+     - Change
      - Result
-   * - 2/2 um x12, 4/4 um x4 (before this change)
-     - 59.5
-     - 66.0
-     - latch code drifts -12 to +10 codes
-   * - 2/2 um x12, 2/2 um x6
-     - 54.8
-     - 75.3
-     - after extraction 53.9 dB at tt and 52.4 to 54.2 dB on the 20 tt
-       samples, so gain_swing_mismatch failed (working-tree sign-off run)
-   * - 3/3 um x12, 3/3 um x6
-     - 55.9
-     - 67.7
-     - drift up to +4 codes at -40 C, 1.14 V
-   * - 3/3 um x8, 3/3 um x5 (this design, guard of 3)
-     - 57.6
-     - 69.9
-     - 57.3 dB after extraction at tt, 56.1 to 57.9 dB on the 20 samples
-   * - 3/3 um x8, 3/3 um x5 (this design, guard of 4)
-     - 57.0
-     - 70.2
-     - 56.8 dB after extraction at tt, 55.5 to 57.3 dB on the 20 samples
-   * - 4/4 um x8, 4/4 um x5
-     - 59.3
-     - 60.4
-     - phase margin near the limit in the model, so below it on the
-       schematic
+   * - equal_length
+     - none (the earlier output branch)
+     - 50.8 dB at ss_hot
+   * - top_boost
+     - top source 8/4 um x1 under 8/4 um x4, so its self-cascode boosts by
+       about 9 at the earlier current
+     - 49.6 dB at ss_hot. The upper device, now 4 um long, loses more
+       resistance than the boost gives, and the drift widens to -3 and +4.
+   * - top_boost_half
+     - top source 8/8 um x1 under 8/16 um x4 (about half the current, boost
+       about 3), load 6 and 3 fingers
+     - 54.9 dB at ss_hot, but the drift reaches -6 and +8 codes and ff_cold
+       latches at its held code
+   * - top_half
+     - top upper device 8/16 um (half the current), load 6 and 3 fingers
+     - 54.2 dB at ss_hot, drift -4 to +4
+   * - top_half_low_x
+     - as top_half, load 8 and 3 fingers, so X sits lower and the upper
+       device has more VDS at the 0.3 V side
+     - 53.9 dB at ss_hot, drift -3 to +3
+   * - top_half_l4
+     - as top_half, load 4/4 um with 4 and 2 fingers
+     - 56.1 dB at ss_hot, but 59.3 degrees of phase margin at tt in the
+       model, so below the limit on the schematic
+   * - top_half_small
+     - as top_half, load 4 and 2 fingers
+     - 54.9 dB at ss_hot, drift -4 to +4, and the common-mode error at
+       ff_cold spoils its gains
+   * - top_half_small_cross (this design)
+     - as top_half_small, cross pair 1/1 um x6
+     - 55.5 dB at ss_hot, drift -2 to +1, 70.1 degrees at tt, but a
+       common-mode error of 21.6 mV at ss_hot until the sensing of
+       Section 6 was changed
 
-At ss_hot the design gives 50.8 dB in the model and 50.7 dB after
-extraction, against at least 54. The top source's upper device has 23 mV of
-VSD above 2 ID/gm at the 0.9 V side at 1.14 V, and X moves by 16 mV over the
-swing at 125 C. The row stays in signoff/pending, and the output branch's own
-work is the next step.
+A second negative resistance at the top source's low-voltage node (Section 5
+of the paper on negative resistance with self-cascode transistors) was not
+tried. The top source's lower device has about 140 uS there, so the second
+pair would need several uA of its own and a trim of its own, and the narrower
+cross pair met the aim without it.
+
+The narrower cross pair does two things in the model. Its capacitance at X
+falls, so the pole at X moves up and the phase margin returns to 70 degrees.
+And the latch current rises from 3.0 to 3.9 uA at tt while the drift narrows
+from -4 and +4 to -2 and +1 codes. Which term of the pair sets the second was
+not separated. The figures of every attempt at the three corners are listed
+in the following table (model, trimmed code, guard of 4, each attempt with
+the common-mode sensing of the earlier design, Section 6). A gain in brackets
+is spoiled by a common-mode error past 20 mV, and "latches" marks a corner
+whose held code latches.
+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 10 10 10 10 8
+
+   * - Variant, corner
+     - Latch code
+     - Gain mid-output, dB
+     - Gain over the swing, dB
+     - UGF, MHz
+     - Phase margin, deg
+     - CM error, mV
+     - Supply, uA
+     - Least Rout, Mohm
+   * - equal_length, tt
+     - 28
+     - 68.8
+     - 57.0
+     - 8.46
+     - 70.2
+     - 4.0
+     - 45.7
+     - 15.7
+   * - equal_length, ss_hot
+     - 26
+     - 64.2
+     - 50.8
+     - 6.57
+     - 70.6
+     - 16.3
+     - 38.3
+     - 9.7
+   * - equal_length, ff_cold
+     - 31
+     - 70.5
+     - 56.5
+     - 10.40
+     - 69.3
+     - 17.0
+     - 57.6
+     - 12.1
+   * - top_boost, tt
+     - 34
+     - 71.1
+     - 58.3
+     - 8.35
+     - 70.2
+     - 2.7
+     - 44.2
+     - 18.6
+   * - top_boost, ss_hot
+     - 31
+     - 63.1
+     - 49.6
+     - 6.38
+     - 71.3
+     - 15.3
+     - 36.8
+     - 8.8
+   * - top_boost, ff_cold
+     - 37
+     - 75.7
+     - 58.0
+     - 10.34
+     - 68.9
+     - 19.4
+     - 55.8
+     - 14.4
+   * - top_boost_half, tt
+     - 31
+     - 73.6
+     - 61.7
+     - 7.95
+     - 66.1
+     - 3.0
+     - 35.8
+     - 29.0
+   * - top_boost_half, ss_hot
+     - 29
+     - 63.5
+     - 54.9
+     - 5.86
+     - 69.2
+     - 10.0
+     - 28.7
+     - 17.9
+   * - top_boost_half, ff_cold
+     - 34
+     - (93.4)
+     - (63.6)
+     - -10.19
+     - -242.3
+     - 21.8
+     - 46.9
+     - -783.4
+   * - top_half, tt
+     - 28
+     - 72.0
+     - 60.1
+     - 8.13
+     - 66.9
+     - 2.3
+     - 40.7
+     - 23.3
+   * - top_half, ss_hot
+     - 26
+     - 63.7
+     - 54.2
+     - 6.13
+     - 68.9
+     - 13.4
+     - 33.4
+     - 15.5
+   * - top_half, ff_cold
+     - 30
+     - 80.0
+     - 60.5
+     - 10.17
+     - 64.9
+     - 18.4
+     - 52.1
+     - 19.5
+   * - top_half_low_x, tt
+     - 25
+     - 69.0
+     - 58.0
+     - 7.85
+     - 65.1
+     - 2.2
+     - 42.1
+     - 18.9
+   * - top_half_low_x, ss_hot
+     - 23
+     - 63.1
+     - 53.9
+     - 5.99
+     - 66.6
+     - 11.3
+     - 34.7
+     - 15.3
+   * - top_half_low_x, ff_cold
+     - 28
+     - 72.2
+     - 57.6
+     - 9.72
+     - 63.6
+     - 17.8
+     - 53.7
+     - 14.6
+   * - top_half_l4, tt
+     - 32
+     - 73.1
+     - 61.9
+     - 7.82
+     - 59.3
+     - 4.4
+     - 40.5
+     - 28.4
+   * - top_half_l4, ss_hot
+     - 30
+     - 65.5
+     - 56.1
+     - 5.95
+     - 60.9
+     - 7.1
+     - 33.2
+     - 19.1
+   * - top_half_l4, ff_cold
+     - 34
+     - (82.4)
+     - (62.5)
+     - 9.77
+     - 57.1
+     - 21.2
+     - 51.9
+     - 24.3
+   * - top_half_small, tt
+     - 29
+     - 72.1
+     - 60.6
+     - 8.14
+     - 67.4
+     - 3.3
+     - 40.4
+     - 24.8
+   * - top_half_small, ss_hot
+     - 27
+     - 63.8
+     - 54.9
+     - 6.12
+     - 69.4
+     - 8.1
+     - 33.2
+     - 16.9
+   * - top_half_small, ff_cold
+     - 31
+     - (85.3)
+     - (61.6)
+     - 10.28
+     - 64.9
+     - 20.2
+     - 51.8
+     - 21.9
+   * - top_half_small_cross, tt
+     - 29
+     - 72.8
+     - 61.6
+     - 8.30
+     - 70.1
+     - 5.4
+     - 41.4
+     - 27.2
+   * - top_half_small_cross, ss_hot
+     - 27
+     - (69.2)
+     - (55.5)
+     - 6.49
+     - 70.2
+     - 21.6
+     - 34.1
+     - 17.1
+   * - top_half_small_cross, ff_cold
+     - 32
+     - 74.2
+     - 60.7
+     - 10.20
+     - 69.5
+     - 14.7
+     - 52.9
+     - 20.1
+
+The drift of every attempt over the grid, with the code of each process held
+from 27 C and 1.2 V, is listed in the following table (codes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 26 26 26
+
+   * - Variant
+     - Process
+     - -40 C at 1.14, 1.2, 1.26 V
+     - 27 C at 1.14, 1.2, 1.26 V
+     - 125 C at 1.14, 1.2, 1.26 V
+   * - equal_length
+     - tt
+     - -1, 0, 0
+     - 0, 0, 0
+     - +1, +1, +1
+   * -
+     - ss
+     - -2, -2, -1
+     - -1, 0, 0
+     - +1, +1, +1
+   * -
+     - ff
+     - 0, 0, 0
+     - 0, 0, 0
+     - +1, +1, +1
+   * - top_boost
+     - tt
+     - -3, -2, -2
+     - -1, 0, 0
+     - +3, +3, +3
+   * -
+     - ss
+     - -3, -3, -2
+     - 0, 0, +1
+     - +3, +3, +4
+   * -
+     - ff
+     - -2, -2, -1
+     - -1, 0, 0
+     - +2, +3, +3
+   * - top_boost_half
+     - tt
+     - -5, -5, -5
+     - 0, 0, +1
+     - +7, +7, +6
+   * -
+     - ss
+     - -6, -6, -5
+     - 0, 0, +1
+     - +8, +7, +7
+   * -
+     - ff
+     - -6, -5, -5
+     - 0, 0, 0
+     - +4, +4, +4
+   * - top_half
+     - tt
+     - -4, -3, -3
+     - 0, 0, 0
+     - +4, +4, +4
+   * -
+     - ss
+     - -4, -4, -4
+     - 0, 0, 0
+     - +4, +4, +4
+   * -
+     - ff
+     - -3, -3, -2
+     - 0, 0, +1
+     - +3, +3, +3
+   * - top_half_low_x
+     - tt
+     - -2, -1, -1
+     - 0, 0, +1
+     - +2, +2, +3
+   * -
+     - ss
+     - -3, -2, -2
+     - 0, 0, 0
+     - +3, +3, +3
+   * -
+     - ff
+     - -1, -1, 0
+     - 0, 0, +1
+     - +1, +1, +1
+   * - top_half_l4
+     - tt
+     - -3, -3, -3
+     - 0, 0, 0
+     - +2, +2, +2
+   * -
+     - ss
+     - -4, -4, -4
+     - 0, 0, 0
+     - +3, +3, +3
+   * -
+     - ff
+     - -3, -3, -3
+     - 0, 0, 0
+     - +1, 0, 0
+   * - top_half_small
+     - tt
+     - -4, -4, -4
+     - 0, 0, 0
+     - +3, +3, +3
+   * -
+     - ss
+     - -4, -4, -4
+     - 0, 0, 0
+     - +4, +4, +4
+   * -
+     - ff
+     - -4, -3, -3
+     - 0, 0, 0
+     - +2, +1, +1
+   * - top_half_small_cross
+     - tt
+     - -1, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * -
+     - ss
+     - -2, -2, -1
+     - -1, 0, 0
+     - +1, +1, +1
+   * -
+     - ff
+     - -1, 0, +1
+     - -1, 0, 0
+     - -2, -2, -2
+
+With the common-mode sensing of Section 6 and its replica, the chosen
+attempt gives 56.3 dB over the swing at ss_hot in the model (Section 3),
+2.3 dB above the limit.
+
+5.3 Mismatch samples at ss_hot and ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off measures the gain rows of mismatch samples at tt only, so 20
+samples (seeds 1 to 20) were run through the trim bench at ss_hot and at
+ff_cold on the schematic::
+
+   python3 benches/corner_samples.py --netlist build/studies/final_trim/amplifier.spice --corner ss_hot --seeds 1-20 --workers 2 --dir build/studies/samples/run --out build/studies/samples/ss_hot.csv
+   python3 benches/corner_samples.py --netlist build/studies/final_trim/amplifier.spice --corner ff_cold --seeds 1-20 --workers 2 --dir build/studies/samples/run --out build/studies/samples/ff_cold.csv
+
+Each sample was trimmed at 27 C and 1.2 V from its own prediction and
+measured at the corner. The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+   * - gain over 0.3 to 0.9 V, least, dB
+     - 55.25 (seed 14)
+     - 59.94 (seed 3)
+   * - gain at mid-output, least, dB
+     - 65.03 (seed 18)
+     - 70.68 (seed 8)
+   * - output common-mode error, largest, mV
+     - 18.80 (seed 8)
+     - 14.70 (seed 15)
+   * - code error of the search
+     - 0 on 18 samples, -1 on seeds 4 and 19
+     - 0 on 18 samples, -1 on two
+
+Every sample meets gain_swing at both corners, and every common-mode error
+is within the bench's 20 mV.
 
 6. Common-mode error
 --------------------
@@ -582,73 +1061,94 @@ The common-mode sensing is complementary: an NMOS and a PMOS device at each
 output, each with its reference at vocm and a mirror into cmfb. Both devices
 have convex characteristics, so the NMOS half pulls the common mode down and
 the PMOS half pushes it up at the 0.3/0.9 V levels, and which one wins
-depends on process and temperature. The replica of the load stack (its sizes
-and standing current) moves the common mode at every level alike, so it can
-centre the error but not narrow it. The model's error at the three corners,
-for the replicas that were tried with this load, is listed in the following
-table (the level with the largest error, at each corner's trimmed code).
+depends on process, temperature and supply. The replica of the load stack
+(its sizes and standing current) moves the common mode at every level alike,
+so it can centre the error but not narrow it.
+
+With the earlier sensing (NMOS 0.3/4 um, PMOS 1/4 um, references of two
+units, cm_mirror_p 4/4 um) the model's error at the 0.3/0.9 V level, less its
+error at mid-output, was -1.7 mV at tt, +14.0 mV at ss_hot and -16.7 mV at
+ff_cold. Two terms add up in that spread:
+
+- Supply. At the 0.9 V level the NMOS sensing device works in triode,
+  because its drain (cmq, set by the PMOS mirror diode) sits at 0.47 to
+  0.53 V. Its loss of gain there is 0.37 at ss_hot (1.14 V) and 0.10 at
+  ff_cold (1.26 V). Holding the PMOS half's source at an ideal 1.2 V moved
+  the two corners to +17.2 and -14.1 mV, and holding the mirror there as
+  well to +10.3 and -9.1 mV.
+- Process and temperature. The ratio of the two halves' excess currents at
+  +-0.3 V runs from 0.89 (ss, 125 C) to 1.29 (ff, -40 C) in the model.
+
+Widths of 0.3 to 8 um and lengths of 1 to 8 um for either half, and every
+replica tried, left 27 to 46 mV between ss_hot and ff_cold. The mirror of
+8/4 um lifts cmq by about 0.1 V, which removes most of the supply term, and
+six minimum-width PMOS fingers (0.15/4 um) against the NMOS half narrow the
+process term. The minimum-width PMOS devices gain about 7 mV at ff_cold
+against 0.3/4 um devices of the same W/L in the kit's models, so the result leans
+on how the models treat the narrowest devices at the corners. Minimum-width
+NMOS halves as well gave 6.2, 6.5 and 5.6 mV on the earlier load, but the
+bench's source stepping then failed at ff and -40 C, and each bench there
+fell back to its slowest solver (about 8 minutes against 5 s), so the NMOS
+halves stay at 0.3/4 um. The model's error of this design, at each corner's
+process and temperature over the three supplies, is listed in the following
+table (held code of the process, the level with the largest error, mV).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 31 23 23 23
 
-   * - Replica (lower, upper fingers of 3/3 um, standing units)
-     - tt, mV
-     - ss_hot, mV
-     - ff_cold, mV
-   * - 3, 7, 2
-     - +2.4
-     - +14.8
-     - -21.0
-   * - 3, 8, 2
-     - +6.0
-     - +21.5
-     - -18.2
-   * - 5, 8, 3
-     - +6.2
-     - +20.0
-     - -16.8
-   * - 6, 6, 3 (this design)
-     - +4.0
-     - +16.3
-     - -17.0
+   * - Process and temperature
+     - 1.14 V
+     - 1.2 V
+     - 1.26 V
+   * - tt, 27 C
+     - +4.6
+     - +3.9
+     - +2.3
+   * - ss, 125 C
+     - +5.5
+     - +7.3
+     - +7.2
+   * - ff, -40 C
+     - +2.1
+     - -3.4
+     - -7.7
 
-The spread between ss_hot and ff_cold stays near 34 mV for every replica,
-twice the sensing amplifier's scale included, so the 15 mV that the sizing
-keeps in the model (about 1 mV for extraction and 6 mV for mismatch below the
-bench's 20 mV) is missed by 1.3 mV at ss_hot and 2.0 mV at ff_cold
-(signoff/pending, project:cm:model_error). The other rows of this table were
-taken with a guard of 2, which moves the error by less than 1 mV. Over the rest of the grid the
-model's error reaches -44.2 to -58.0 mV at ff and 125 C, where the gains of
-the trim bench would be spoiled; no row is measured there.
+The replica of seven and five fingers with five standing units was then
+chosen for the least error at the three corners: +3.9, +5.5 and -7.7 mV in
+the model, and 3.9, 5.7 and 7.8 mV on the schematic (Section 3). Over the rest of the grid
+the model's error runs from -35.4 to +14.5 mV. At 125 C it reaches -14 mV at
+tt and -33 to -35 mV at ff, at every supply, where the gains of the trim
+bench would be spoiled. No row is measured there (doc/design_review.rst).
 
-Mismatch adds to it. A mismatch sample's error at mid-output was 4.5 mV on
-average with a standard deviation of 4.9 mV over the 20 tt samples of a
-sign-off run with the first common-mode mirrors (2/2 um and 1/2 um), and one
-sample reached 20.4 mV at the 0.9 V level, which spoiled its gains. The
-model's sensitivities put 60 % of that spread in the two mirrors, so they
-were made four times larger in area at the same W/L, which the model puts at
-0.74 times the spread. In the sign-off run of this design the 20 tt samples
-reach at most 13.8 mV.
+Mismatch adds to it. The 20 ss_hot samples reach 18.8 mV and the 20 ff_cold
+samples 14.7 mV (Section 5.3). The common-mode mirrors are 8/4 um and
+2/4 um, because their mismatch moves the output common mode of a sample most.
 
 7. Phase margin
 ---------------
 
-The longer load adds capacitance at X, so the phase margin falls from 75 to
-70 degrees in the model against the 2/2 um load, and it is 65.0 to 65.5
-degrees after extraction. The unity-gain frequency is 6.01 MHz at ss_hot
-after extraction, against at least 5.
+The pole at X sets the phase margin. It moves with the load's upper device's
+transconductance, which follows the top current, over the capacitance at X,
+of which the lower device's gate-to-drain share, the upper device's gate and
+the cross pair's gates are the larger parts. The top source at half the current,
+with a load of six and three fingers, took the phase margin at tt from 70.2
+to 66.9 degrees in the model, and with a 4/4 um load to 59.3 degrees
+(Section 5.2). The 1/1 um cross pair returns it to
+70.2 degrees in the model and 66.0 degrees on the schematic. After
+extraction it is 64.0 degrees at tt (63.7 at ss_hot, the least), and the
+unity-gain frequency is 5.88 MHz at ss_hot, against at least 5.
 
 8. Sign-off run
 ---------------
 
-``signoff run signoff/amplifier.toml`` in the working tree of e979f11 signed
-off the extracted layout of this design with the figures listed in the
-following table (SIGNOFF OPEN: lock, DRC, LVS, extraction and the three
-faults passed, and 12 of the 13 items of the spec check). The 20 tt samples
-gave 67.2 to 69.6 dB at mid-output and 55.5 to 57.3 dB over the swing, the 60
-latch samples 7.7 to 16.4 Mohm, and the code error was 0 at the corners and
--1 or 0 on the samples.
+``signoff run signoff/amplifier.toml`` in the working tree of this design
+signed off the extracted layout with the figures listed in the following
+table. Lock, DRC, LVS and extraction passed, and the spec check met all 13
+of its items. The 20 tt samples gave 70.4 to 73.2 dB at mid-output and 59.6
+to 61.1 dB over the swing with a common-mode error of at most 13.8 mV, the
+60 latch samples 16.7 to 25.9 Mohm, and the code error was 0 at the corners
+and -1 or 0 on the samples. FAULTS_LINE
 
 .. list-table::
    :header-rows: 1
@@ -660,65 +1160,65 @@ latch samples 7.7 to 16.4 Mohm, and the code error was 0 at the corners and
      - ff_cold
      - limit
    * - latch / trimmed code
-     - 28 / 23
-     - 26 / 21
-     - 31 / 26
+     - 29 / 24
+     - 27 / 22
+     - 32 / 27
      -
    * - gain at mid-output, dB
-     - 68.3
-     - 64.0
-     - 69.5
+     - 71.8
+     - 68.4
+     - 72.9
      - 60
    * - gain over 0.3 to 0.9 V, dB
-     - 56.8
-     - 50.7
+     - 60.8
      - 56.2
+     - 61.1
      - 54
    * - least output resistance, Mohm
-     - 15.5
-     - 9.70
-     - 11.8
+     - 25.1
+     - 18.9
+     - 21.4
      - 0.001
    * - unity-gain frequency, MHz
-     - 7.72
-     - 6.01
-     - 9.49
+     - 7.53
+     - 5.88
+     - 9.27
      - 5
    * - phase margin, deg
-     - 65.5
-     - 65.5
-     - 65.0
+     - 64.0
+     - 63.7
+     - 63.9
      - 60
    * - supply current, uA
-     - 45.5
-     - 38.1
-     - 57.2
+     - 43.1
+     - 35.0
+     - 57.3
      - 80
    * - common-mode phase margin, deg
-     - 77.1
-     - 87.3
-     - 67.3
+     - 87.9
+     - 95.0
+     - 79.2
      - 45
    * - output common-mode error, mV
-     - 3.6
-     - 15.9
-     - 17.7
+     - 2.6
+     - 4.2
+     - 8.9
      - 20
    * - recovery after overload, us
-     - 1.16
-     - 1.55
-     - 1.21
+     - 1.77
+     - 1.77
+     - 1.67
      - 5
 
-The block's bounding box is 8284.2 um2 against the stretch limit of 4000.
-The row gain_swing fails at ss_hot and stands in signoff/pending.
+The block's bounding box is 8546.1 um2 against the stretch limit of 4000.
+Extraction takes 0.1 to 0.8 dB off the schematic's gains and about 2 degrees
+off its phase margin.
 
 9. Rows
 -------
 
 The state of each binding row after this design's sign-off run is listed in
-the following table. Every unmet row stands in signoff/pending with its best
-figure.
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -729,22 +1229,23 @@ figure.
      - Least margin and its place
    * - gain_mid, gain_mid_mismatch
      - met
-     - 64.0 dB at ss_hot, 67.2 dB on the tt samples
+     - 68.4 dB at ss_hot, 70.4 dB on the tt samples
    * - gain_swing
-     - not met
-     - 50.7 dB at ss_hot (Section 5)
+     - met
+     - 56.2 dB at ss_hot (Section 5)
    * - gain_swing_mismatch
      - met
-     - 55.5 dB on the tt samples
+     - 59.6 dB on the tt samples, and 55.25 dB on the least of the 20
+       ss_hot samples on the schematic (Section 5.3)
    * - unity_gain_frequency, phase_margin
      - met
-     - 6.01 MHz at ss_hot, 65.0 degrees at ff_cold
+     - 5.88 MHz at ss_hot, 63.7 degrees at ss_hot
    * - latch_free, latch_free_mismatch
      - met
-     - 9.70 Mohm at ss_hot, 7.7 Mohm on the samples
+     - 18.9 Mohm at ss_hot, 16.7 Mohm on the samples
    * - supply_current
      - met
-     - 57.2 uA at ff_cold
+     - 57.3 uA at ff_cold
    * - common_mode_phase_margin, overload_recovery, gain_methods
      - met
-     - 67.3 degrees, 1.55 us, 1.1e-5 dB
+     - 79.2 degrees, 1.77 us, 6.5e-6 dB
