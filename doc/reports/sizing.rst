@@ -1148,7 +1148,10 @@ table. Lock, DRC, LVS and extraction passed, and the spec check met all 13
 of its items. The 20 tt samples gave 70.4 to 73.2 dB at mid-output and 59.6
 to 61.1 dB over the swing with a common-mode error of at most 13.8 mV, the
 60 latch samples 16.7 to 25.9 Mohm, and the code error was 0 at the corners
-and -1 or 0 on the samples. FAULTS_LINE
+and -1 or 0 on the samples. All four faults were caught, lower_device_shrunk
+with -50.8 to -20.2 dB over the swing. The run ended SIGNOFF FAIL only
+because signoff/pending still held the gain_swing row, which was then
+removed.
 
 .. list-table::
    :header-rows: 1
