@@ -89,11 +89,12 @@ def variant(base, spec):
     return sizes
 
 
-def study_tables(base, folder):
-    """Tables of every geometry that the variants use, in the study's own folder."""
+def study_tables(base, folder, variants=None, build=None):
+    """Tables of every geometry that the variants use, in the study's own
+    folder. variants and build default to this study's own."""
     union = copy.deepcopy(base)
-    for name, spec in VARIANTS.items():
-        for role, found in variant(base, spec)["sizes"].items():
+    for name, spec in (variants or VARIANTS).items():
+        for role, found in (build or variant)(base, spec)["sizes"].items():
             union["sizes"][f"{name}.{role}"] = found
     tables.build(design=union, folder=folder)
     return folder
@@ -117,7 +118,8 @@ def ideal_latch_current(sizes, conditions, folder, low=0.5e-6, tolerance=1e-4):
 
 def centre(sizes, folder):
     """Scales the DAC diode so that the latch sits near code 31 at tt, 27 C and
-    1.2 V. The multiplier's mirror scales with it, so its current stays put."""
+    1.2 V. The multiplier's mirror, where there is one, scales with it, so its
+    current stays put."""
     conditions = stage.Conditions("tt", measure.TRIM_TEMP, measure.TRIM_VDD)
     latch = ideal_latch_current(sizes, conditions, folder)
     point = stage.solve(sizes, conditions, 0, measure.VOCM, folder=folder)
@@ -126,7 +128,8 @@ def centre(sizes, folder):
     found = sizes["sizes"]
     fingers = max(1, round(found["dac_diode"].fingers * unit * CENTRE_UNITS / latch))
     found["dac_diode"] = replace(found["dac_diode"], fingers=fingers)
-    found["track_mirror"] = replace(found["track_mirror"], fingers=fingers * found["dac_diode"].instances)
+    if "track_mirror" in found:
+        found["track_mirror"] = replace(found["track_mirror"], fingers=fingers * found["dac_diode"].instances)
     return latch, fingers * found["dac_diode"].instances
 
 

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import load_study  # noqa: E402
-from haavo import BUILD, measure, size, stage, tables, trim  # noqa: E402
+from haavo import BUILD, measure, size, stage, trim  # noqa: E402
 from haavo import design as design_file  # noqa: E402
 
 OUT = BUILD / "studies" / "swing"
@@ -74,28 +74,6 @@ def with_replica(sizes, lower, upper, units):
     return found
 
 
-def study_tables(base, folder):
-    union = copy.deepcopy(base)
-    for name, spec in VARIANTS.items():
-        for role, found in variant(base, spec)["sizes"].items():
-            union["sizes"][f"{name}.{role}"] = found
-    tables.build(design=union, folder=folder)
-    return folder
-
-
-def centre(sizes, folder):
-    """Scales the DAC diode so that the latch sits near code 31 at tt."""
-    conditions = stage.Conditions("tt", measure.TRIM_TEMP, measure.TRIM_VDD)
-    latch = load_study.ideal_latch_current(sizes, conditions, folder)
-    point = stage.solve(sizes, conditions, 0, measure.VOCM, folder=folder)
-    element, values = point.element("dac_diode")
-    unit = abs(values["id"]) / element.fingers
-    found = sizes["sizes"]
-    fingers = max(1, round(found["dac_diode"].fingers * unit * load_study.CENTRE_UNITS / latch))
-    found["dac_diode"] = replace(found["dac_diode"], fingers=fingers)
-    return latch
-
-
 # ------------------------------------------------------------------------------
 # Replica choice
 # ------------------------------------------------------------------------------
@@ -144,11 +122,11 @@ def reports(sizes, corners, folder):
 def study(name, spec, base, corners, folder, workers):
     started = time.perf_counter()
     sizes = variant(base, spec)
-    centre(sizes, folder)
+    load_study.centre(sizes, folder)
     codes = [report.get("trimmed_code", 0) for report in reports(sizes, corners, folder)]
     replica, model_errors = choose_replica(sizes, corners, codes, folder)
     sizes = with_replica(sizes, *replica)
-    latch = centre(sizes, folder)
+    latch, _ = load_study.centre(sizes, folder)
     found = reports(sizes, corners, folder)
     trims = {corner["process"]: report.get("latch_code") for corner, report in zip(corners, found)}
     summary = size.drift_summary(size.drift_grid(sizes, trims, folder, workers), trim.GUARD)
@@ -190,7 +168,7 @@ def main(argv=None):
     OUT.mkdir(parents=True, exist_ok=True)
     folder = OUT / "tables"
     if args.tables:
-        study_tables(base, folder)
+        load_study.study_tables(base, folder, VARIANTS, variant)
     failed = 0
     for name in args.variants:
         try:
