@@ -605,12 +605,12 @@ following table. The load's two devices keep one length in every attempt.
      - 50.8 dB at ss_hot
    * - top_boost
      - top source 8/4 um x1 under 8/4 um x4, so its self-cascode boosts by
-       about 9 at the earlier current
+       about 5 in weak inversion at about the earlier current
      - 49.6 dB at ss_hot. The upper device, now 4 um long, loses more
        resistance than the boost gives, and the drift widens to -3 and +4.
    * - top_boost_half
-     - top source 8/8 um x1 under 8/16 um x4 (about half the current, boost
-       about 3), load 6 and 3 fingers
+     - top source 8/8 um x1 under 8/16 um x4 (about 0.4 times the current,
+       boost about 3), load 6 and 3 fingers
      - 54.9 dB at ss_hot, but the drift reaches -6 and +8 codes and ff_cold
        latches at its held code
    * - top_half
