@@ -1151,7 +1151,9 @@ to 61.1 dB over the swing with a common-mode error of at most 13.8 mV, the
 and -1 or 0 on the samples. All four faults were caught, lower_device_shrunk
 with -50.8 to -20.2 dB over the swing. The run ended SIGNOFF FAIL only
 because signoff/pending still held the gain_swing row, which was then
-removed.
+removed. A clean-clone ``.ci/run`` of 1b29507 then gave SIGNOFF PASS in
+16 min 24 s on eight cores, with the same figures except the gain_methods
+difference (2.2e-5 dB at tt).
 
 .. list-table::
    :header-rows: 1
