@@ -152,40 +152,62 @@ def study(name, spec, base, corners, folder, workers):
     }
 
 
-def lines(result):
-    found = [f"{result['variant']}: latch current {result['latch_current_ua']:.2f} uA at tt, "
-             f"DAC diode {result['dac_diode_fingers']} fingers, {result['seconds']:.0f} s"]
+def figure_lines(result):
+    """Each corner's figures and the drift table of a variant, for the terminal."""
+    found = []
     for report in result["corners"]:
         figures = report.get("figures") or {}
         found.append(f"  {report['corner']:8} latch {report.get('latch_code')} "
                      + "  ".join(f"{key} {value:.2f}" for key, value in figures.items()
                                  if key in ("gain_mid_db", "gain_swing_db", "ugf_mhz", "phase_margin_deg",
                                             "cm_error_mv", "supply_ua", "rout_min_mohm")))
-    found += ["  " + line for line in size.drift_lines(result["drift"])]
-    return found
+    return found + ["  " + line for line in size.drift_lines(result["drift"])]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Drift grid and rows of load and reference variants (model).")
-    parser.add_argument("variants", nargs="*", default=list(VARIANTS))
+def lines(result):
+    return [f"{result['variant']}: latch current {result['latch_current_ua']:.2f} uA at tt, "
+            f"DAC diode {result['dac_diode_fingers']} fingers, {result['seconds']:.0f} s"] + figure_lines(result)
+
+
+# ------------------------------------------------------------------------------
+# Runs of the variants
+# ------------------------------------------------------------------------------
+def arguments(argv, description, variants):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("variants", nargs="*", default=list(variants))
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--tables", action="store_true", help="build the study's tables first")
     args = parser.parse_args(argv)
+    if unknown := sorted(set(args.variants) - set(variants)):
+        parser.error(f"unknown variants: {', '.join(unknown)}")
+    return args
+
+
+def run_variants(args, variants, study, lines, out):
+    """Each named variant in turn: its JSON file in out and its lines on the
+    terminal. Returns how many failed."""
     base = design_file.load()
     corners, _ = size.specification()
-    OUT.mkdir(parents=True, exist_ok=True)
-    folder = OUT / "tables"
-    if args.tables:
-        study_tables(base, folder)
+    folder = Path(out) / "tables"
+    failed = 0
     for name in args.variants:
         try:
-            result = study(name, VARIANTS[name], base, corners, folder, args.workers)
+            result = study(name, variants[name], base, corners, folder, args.workers)
         except (stage.StageError, size.SizeError, design_file.DesignError) as error:
             print(f"{name}: failed: {error}")
+            failed += 1
             continue
-        (OUT / f"{name}.json").write_text(json.dumps(result, indent=1, default=size._plain) + "\n")
+        (Path(out) / f"{name}.json").write_text(json.dumps(result, indent=1, default=size._plain) + "\n")
         print("\n".join(lines(result)), flush=True)
-    return 0
+    return failed
+
+
+def main(argv=None):
+    args = arguments(argv, "Drift grid and rows of load and reference variants (model).", VARIANTS)
+    OUT.mkdir(parents=True, exist_ok=True)
+    if args.tables:
+        study_tables(design_file.load(), OUT / "tables")
+    return 1 if run_variants(args, VARIANTS, study, lines, OUT) else 0
 
 
 if __name__ == "__main__":

@@ -3,10 +3,8 @@
 # swing_study.py
 # Output-branch variants for the gain over the swing
 # ==============================================================================
-import argparse
 import copy
 import itertools
-import json
 import sys
 import time
 from dataclasses import replace
@@ -22,14 +20,17 @@ from haavo import design as design_file  # noqa: E402
 OUT = BUILD / "studies" / "swing"
 
 # Each variant lists the devices that differ from the equal-length load of
-# main at 2ca0d2a as (finger W, L, fingers), its common-mode sensing included,
-# so that a run gives the same figures whatever the design file now holds.
-# The replica and the cmfb standing current are chosen again for each one,
-# and the DAC diode is re-centred.
+# main at 2ca0d2a as (finger W, L, fingers), its common-mode sensing and
+# replica included, so that a run gives the same figures whatever the design
+# file now holds. The first trim of a variant runs with that replica, and its
+# codes choose the replica and the cmfb standing current again. The DAC diode
+# is re-centred.
 EQUAL_LENGTH = {"top_lower": (8.0, 1.0, 2), "top_upper": (8.0, 8.0, 2), "load_lower": (3.0, 3.0, 8),
                 "load_upper": (3.0, 3.0, 5), "cross": (2.0, 1.0, 6),
                 "cm_sense_n": (0.3, 4.0, 1), "cm_sense_p": (1.0, 4.0, 1), "cm_ref_n": (0.3, 4.0, 2),
-                "cm_ref_p": (1.0, 4.0, 2), "cm_mirror_p_diode": (4.0, 4.0, 1), "cm_mirror_p": (4.0, 4.0, 1)}
+                "cm_ref_p": (1.0, 4.0, 2), "cm_mirror_p_diode": (4.0, 4.0, 1), "cm_mirror_p": (4.0, 4.0, 1),
+                "cm_diode_lower": (3.0, 3.0, 6), "cm_diode_upper": (3.0, 3.0, 6), "cm_bias_lower": (8.0, 1.0, 3),
+                "cm_bias_upper": (8.0, 4.0, 3), "dac_diode": (1.0, 4.0, 13)}
 VARIANTS = {
     "equal_length":   EQUAL_LENGTH,
     "top_boost":      EQUAL_LENGTH | {"top_lower": (8.0, 4.0, 1), "top_upper": (8.0, 4.0, 4)},
@@ -142,44 +143,17 @@ def study(name, spec, base, corners, folder, workers):
 
 def lines(result):
     lower, upper, units = result["replica"]
-    found = [f"{result['variant']}: latch current {result['latch_current_ua']:.2f} uA at tt, "
-             f"DAC diode {result['dac_diode_fingers']} fingers, replica {lower}/{upper} with {units} units, "
-             f"{result['seconds']:.0f} s"]
-    for report in result["corners"]:
-        figures = report.get("figures") or {}
-        found.append(f"  {report['corner']:8} latch {report.get('latch_code')} "
-                     + "  ".join(f"{key} {value:.2f}" for key, value in figures.items()
-                                 if key in ("gain_mid_db", "gain_swing_db", "ugf_mhz", "phase_margin_deg",
-                                            "cm_error_mv", "supply_ua", "rout_min_mohm")))
-    found += ["  " + line for line in size.drift_lines(result["drift"])]
-    return found
+    return [f"{result['variant']}: latch current {result['latch_current_ua']:.2f} uA at tt, "
+            f"DAC diode {result['dac_diode_fingers']} fingers, replica {lower}/{upper} with {units} units, "
+            f"{result['seconds']:.0f} s"] + load_study.figure_lines(result)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Output-branch variants against the gain over the swing (model).")
-    parser.add_argument("variants", nargs="*", default=list(VARIANTS))
-    parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("--tables", action="store_true", help="build the study's tables first")
-    args = parser.parse_args(argv)
-    if unknown := sorted(set(args.variants) - set(VARIANTS)):
-        parser.error(f"unknown variants: {', '.join(unknown)}")
-    base = design_file.load()
-    corners, _ = size.specification()
+    args = load_study.arguments(argv, "Output-branch variants against the gain over the swing (model).", VARIANTS)
     OUT.mkdir(parents=True, exist_ok=True)
-    folder = OUT / "tables"
     if args.tables:
-        load_study.study_tables(base, folder, VARIANTS, variant)
-    failed = 0
-    for name in args.variants:
-        try:
-            result = study(name, VARIANTS[name], base, corners, folder, args.workers)
-        except (stage.StageError, size.SizeError, design_file.DesignError) as error:
-            print(f"{name}: failed: {error}")
-            failed += 1
-            continue
-        (OUT / f"{name}.json").write_text(json.dumps(result, indent=1, default=size._plain) + "\n")
-        print("\n".join(lines(result)), flush=True)
-    return 1 if failed else 0
+        load_study.study_tables(design_file.load(), OUT / "tables", VARIANTS, variant)
+    return 1 if load_study.run_variants(args, VARIANTS, study, lines, OUT) else 0
 
 
 if __name__ == "__main__":

@@ -1374,3 +1374,13 @@ first.
      - minor
      - Fixed: the exact name is looked up first.
      - tests/test_stage.py, element tests.
+   * - 93
+     - The swing study took its first trim of each attempt with the design
+       file's replica, whose codes then chose the attempt's own replica, so
+       a run after the design's replica changed gave other figures
+       (top_half_low_x moved from 53.9 to 53.6 dB at ss_hot).
+     - minor
+     - Fixed: the study pins the replica, its standing current and the DAC
+       diode of main at 2ca0d2a with the rest of the earlier branch, and the
+       eight attempts were run again. Seven gave their earlier figures.
+     - benches/swing_study.py runs of doc/reports/sizing.rst, Section 5.2.

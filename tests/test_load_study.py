@@ -52,3 +52,29 @@ def test_ideal_latch_current_outside_the_bracket_fails(monkeypatch, edge, messag
     monkeypatch.setattr(study.stage, "least_rout", lambda current: 1.0 if current < edge else -1.0)
     with pytest.raises(stage.StageError, match=message):
         study.ideal_latch_current({}, None, None)
+
+
+def test_unknown_variant_is_refused():
+    with pytest.raises(SystemExit):
+        study.arguments(["no_such_variant"], "study", study.VARIANTS)
+
+
+def test_failed_variant_is_counted_and_writes_nothing(monkeypatch, tmp_path, capsys):
+    def failing(name, spec, base, corners, folder, workers):
+        raise stage.StageError("no operating point")
+
+    args = study.arguments(["built"], "study", study.VARIANTS)
+    assert study.run_variants(args, study.VARIANTS, failing, study.lines, tmp_path) == 1
+    assert not list(tmp_path.glob("*.json"))
+    assert "built: failed: no operating point" in capsys.readouterr().out
+
+
+def test_solved_variant_writes_its_file(monkeypatch, tmp_path, capsys):
+    result = {"variant": "built", "latch_current_ua": 6.19, "dac_diode_fingers": 52, "seconds": 1.0,
+              "corners": [{"corner": "tt", "latch_code": 28, "figures": {"gain_swing_db": 57.0}}],
+              "drift": {"points": []}}
+    monkeypatch.setattr(study.size, "drift_lines", lambda summary: ["drift table"])
+    args = study.arguments(["built"], "study", study.VARIANTS)
+    assert study.run_variants(args, study.VARIANTS, lambda *job: result, study.lines, tmp_path) == 0
+    assert (tmp_path / "built.json").exists()
+    assert "gain_swing_db 57.00" in capsys.readouterr().out

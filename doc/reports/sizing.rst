@@ -619,7 +619,7 @@ following table. The load's two devices keep one length in every attempt.
    * - top_half_low_x
      - as top_half, load 8 and 3 fingers, so X sits lower and the upper
        device has more VDS at the 0.3 V side
-     - 53.9 dB at ss_hot, drift -3 to +3
+     - 53.6 dB at ss_hot, drift -3 to +3
    * - top_half_l4
      - as top_half, load 4/4 um with 4 and 2 fingers
      - 56.1 dB at ss_hot, but 59.3 degrees of phase margin at tt in the
@@ -738,13 +738,13 @@ whose held code latches.
      - 17.9
    * - top_boost_half, ff_cold
      - 34
-     - (93.4)
-     - (63.6)
-     - -10.19
-     - -242.3
+     - latches
+     - latches
+     - latches
+     - latches
      - 21.8
      - 46.9
-     - -783.4
+     - negative
    * - top_half, tt
      - 28
      - 72.0
@@ -774,31 +774,31 @@ whose held code latches.
      - 19.5
    * - top_half_low_x, tt
      - 25
-     - 69.0
-     - 58.0
-     - 7.85
-     - 65.1
-     - 2.2
-     - 42.1
-     - 18.9
+     - 69.3
+     - 58.1
+     - 7.87
+     - 65.0
+     - 4.5
+     - 40.8
+     - 19.1
    * - top_half_low_x, ss_hot
      - 23
-     - 63.1
-     - 53.9
-     - 5.99
-     - 66.6
-     - 11.3
-     - 34.7
-     - 15.3
+     - 63.4
+     - 53.6
+     - 6.01
+     - 66.4
+     - 15.7
+     - 33.5
+     - 14.8
    * - top_half_low_x, ff_cold
      - 28
-     - 72.2
+     - 72.4
      - 57.6
-     - 9.72
-     - 63.6
-     - 17.8
-     - 53.7
-     - 14.6
+     - 9.73
+     - 63.5
+     - 16.6
+     - 52.3
+     - 14.7
    * - top_half_l4, tt
      - 32
      - 73.1
@@ -957,12 +957,12 @@ from 27 C and 1.2 V, is listed in the following table (codes).
      - tt
      - -2, -1, -1
      - 0, 0, +1
-     - +2, +2, +3
+     - +2, +2, +2
    * -
      - ss
      - -3, -2, -2
-     - 0, 0, 0
-     - +3, +3, +3
+     - -1, 0, 0
+     - +2, +3, +3
    * -
      - ff
      - -1, -1, 0
