@@ -107,6 +107,7 @@ class Item:
     size: Size
     nets: dict
     mirror: bool = False
+    dummy: bool = False
 
 
 @dataclass
@@ -133,7 +134,7 @@ def item_of(device, mirror=False):
 
 
 def dummy(name, size, kind):
-    return Item(name, size, dict.fromkeys(TERMINALS, RAILS[kind]))
+    return Item(name, size, dict.fromkeys(TERMINALS, RAILS[kind]), dummy=True)
 
 
 def centroid(classes, rows, columns):
@@ -365,6 +366,8 @@ class Plan:
                 runs.append((kind, "ringed" if style == "ringed" else "open", list(bands)))
 
         self.sections = []
+        self.dummies = [item for _, _, bands in runs for band in bands
+                        for item in band.left + band.items + band.right if item.dummy]
         widest = 0
         for kind, style, bands in runs:
             rows = [floorplan.row(band, index % 2 == 0 and index + 1 < len(bands)) for index, band in enumerate(bands)]
@@ -436,18 +439,22 @@ class Plan:
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
+def _plan(devices, primitives, capacitors):
+    if primitives is None:
+        from haavo.layout import primitives
+    layout = db.Layout()
+    layout.dbu = DBU
+    # the MIM column is centred on x = 0, so the trunks of its plates are kept there
+    anchors = {net: 0 for capacitor in capacitors for net in (capacitor.plus, capacitor.minus)}
+    return layout, primitives, Floorplan(primitives, devices, layout, anchors).plan()
+
+
 def draw(devices, ports, primitives=None, capacitors=()):
     """The amplifier's layout and its router, from a device list and the MIM
     capacitors drawn over it."""
-    if primitives is None:
-        from haavo.layout import primitives
     check(devices, ports)
-    layout = db.Layout()
-    layout.dbu = DBU
+    layout, primitives, plan = _plan(devices, primitives, capacitors)
     top = layout.create_cell(TOP)
-    # the MIM column is centred on x = 0, so the trunks of its plates are kept there
-    anchors = {net: 0 for capacitor in capacitors for net in (capacitor.plus, capacitor.minus)}
-    plan = Floorplan(primitives, devices, layout, anchors).plan()
 
     taps, rails, wells = {}, {}, []
     for event in plan.walk():
@@ -484,6 +491,16 @@ def draw(devices, ports, primitives=None, capacitors=()):
         layer, point = plan.router.label_point(port)
         top.shapes(layout.layer(layer[0], route.LABEL)).insert(db.Text(port, point.x, point.y))
     return layout, plan.router
+
+
+def dummies(devices, primitives=None, capacitors=()):
+    """The dummy devices that the floorplan draws, each with every terminal
+    on its rail, as netlist devices of the group dummy."""
+    from haavo.circuit import Device
+
+    _, _, plan = _plan(devices, primitives, capacitors)
+    return [Device(item.name, item.size.kind, item.size.finger_w, item.size.l, item.size.fingers,
+                   *[RAILS[item.size.kind]] * 4, "dummy") for item in plan.dummies]
 
 
 def place_tap(layout, top, primitives, taps, kind, span, y):

@@ -7,6 +7,15 @@ from pathlib import Path
 from haavo import BUILD, circuit
 
 NETLIST = BUILD / "netlist" / "amplifier.spice"
+LVS_NETLIST = BUILD / "netlist" / "amplifier.cdl"
+# Element letters of the kit's LVS reader, which reads devices, not the
+# subcircuit calls through which ngspice reaches the kit's PSP models
+LVS_ELEMENTS = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "cap_cmim": "C"}
+
+
+def device_line(device):
+    return (f"X{device.name} {device.d} {device.g} {device.s} {device.b} {device.model} "
+            f"w={device.w:g}u l={device.l:g}u ng={device.fingers}")
 
 
 def netlist(devices=None, capacitors=None):
@@ -26,8 +35,7 @@ def netlist(devices=None, capacitors=None):
         if device.group != group:
             group = device.group
             lines += ["", f"* {group}"]
-        lines.append(f"X{device.name} {device.d} {device.g} {device.s} {device.b} {device.model} "
-                     f"w={device.w:g}u l={device.l:g}u ng={device.fingers}")
+        lines.append(device_line(device))
     if capacitors:
         lines += ["", "* compensation"]
     for capacitor in capacitors:
@@ -37,8 +45,40 @@ def netlist(devices=None, capacitors=None):
     return "\n".join(lines)
 
 
-def write(path=NETLIST):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist())
+def lvs_netlist(text=None, dummies=None):
+    """The netlist for the kit's KLayout LVS: the same lines and the dummy
+    devices that the floorplan draws, each device written with the element
+    letter of its model in place of X. The kit's deck compares every device,
+    while the sign-off's LVS drops shorted dummies, so only this netlist
+    lists them."""
+    text = netlist() if text is None else text
+    if dummies is None:
+        from haavo.layout import amplifier
+
+        dummies = amplifier.dummies(circuit.devices(), capacitors=circuit.capacitors())
+    lines = text.splitlines()
+    if ".ends amplifier" not in lines:
+        raise ValueError("the netlist has no line .ends amplifier")
+    end = lines.index(".ends amplifier")
+    lines[end:end] = (["* dummy"] + [device_line(device) for device in dummies] + [""]) if dummies else []
+    written = []
+    for line in lines:
+        if line == "* amplifier.spice":
+            line = "* amplifier.cdl, for the kit's KLayout LVS"
+        elif line.startswith("X"):
+            fields = line.split()
+            model = next((field for field in fields if field in LVS_ELEMENTS), None)
+            if model is None:
+                raise ValueError(f"no element letter for the device line {line!r}")
+            line = LVS_ELEMENTS[model] + line[1:]
+        written.append(line)
+    return "\n".join(written) + "\n"
+
+
+def write(path=NETLIST, lvs_path=LVS_NETLIST):
+    text = netlist()
+    for target, content in ((path, text), (lvs_path, lvs_netlist(text))):
+        target = Path(target)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(content)
     return path
