@@ -10,11 +10,12 @@ TABLES  := build/tables/built.stamp
 SIZED   := build/design/amplifier.json
 NETLIST := build/netlist/amplifier.spice
 LAYOUT  := build/layout/amplifier.gds
+LEF     := build/lef/amplifier.lef
 SOURCES := $(wildcard haavo/*.py haavo/*/*.py) design/amplifier.toml
 
-.PHONY: all tables size netlist layout test pytest signoff clean
+.PHONY: all tables size netlist layout lef test pytest checks signoff clean
 
-all: tables size netlist layout
+all: tables size netlist layout lef
 
 tables: $(TABLES)
 
@@ -23,6 +24,8 @@ size: $(SIZED)
 netlist: $(NETLIST)
 
 layout: $(LAYOUT)
+
+lef: $(LEF)
 
 # The corners run side by side, one ngspice process each
 $(TABLES): haavo/tables.py haavo/measure.py design/amplifier.toml
@@ -33,7 +36,8 @@ $(TABLES): haavo/tables.py haavo/measure.py design/amplifier.toml
 $(SIZED): $(TABLES) $(SOURCES) signoff/amplifier.limits.toml
 	$(PYTHON) -m haavo size
 
-$(NETLIST): $(SIZED) $(SOURCES)
+# The views are the netlist, its LVS copy, the layout and the LEF read from it
+$(NETLIST) $(LEF) &: $(SIZED) $(SOURCES)
 	$(PYTHON) -m haavo views
 
 $(LAYOUT): $(SIZED) $(SOURCES)
@@ -42,10 +46,15 @@ $(LAYOUT): $(SIZED) $(SOURCES)
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: pytest signoff
+test: pytest checks signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q -rx
+
+# The kit's KLayout LVS and the own rule deck, beside the sign-off
+checks: all
+	$(PYTHON) -m haavo.checks.klayout_lvs
+	$(PYTHON) -m haavo.checks.rules
 
 signoff: all
 	@echo "open items (signoff/pending):"

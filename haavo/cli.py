@@ -6,6 +6,7 @@ import argparse
 import sys
 
 from haavo.design import DesignError
+from haavo.layout.lef import LefError
 from haavo.measure import KIT, BenchError
 from haavo.pending import PendingError
 from haavo.predict import PredictError
@@ -15,9 +16,15 @@ from haavo.tables import TableError
 
 
 def _views(args):
+    from haavo import circuit
+    from haavo.layout import amplifier, lef
     from haavo.views import spice
 
     print(f"wrote {spice.write()}")
+    print(f"wrote {spice.LVS_NETLIST}")
+    layout = amplifier.build()
+    print(f"wrote {layout}")
+    print(f"wrote {lef.write(layout, circuit.PORTS)}")
 
 
 def _tables(args):
@@ -143,7 +150,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         COMMANDS[args.command](args)
-    except (DesignError, TableError, StageError, BenchError, PendingError, SizeError, PredictError) as error:
+    except (DesignError, TableError, StageError, BenchError, PendingError, SizeError, PredictError, LefError) as error:
         print(f"haavo: {error}", file=sys.stderr)
         return 2
     return 0

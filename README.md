@@ -27,11 +27,49 @@ python3 -m haavo model --process ss --temp 125 --vdd 1.14  # stage model, trimme
 python3 -m haavo predict --process tt                      # trim codes of a corner, from the model
 python3 -m haavo predict --process tt --seed 3 --netlist build/netlist/amplifier.spice
                                                            # trim codes of a mismatch sample, from its operating point
-python3 -m haavo views                                     # SPICE netlist
+python3 -m haavo views                                     # SPICE netlist, its LVS copy, layout and LEF
 python3 -m haavo.views.xschem                              # xschem schematic and symbol, xschem/ (committed)
 python3 -m haavo layout                                    # layout
 python3 -m haavo stretch                                   # stretch rows against signoff/pending, after the sign-off
+python3 -m haavo.checks.klayout_lvs                        # the kit's KLayout LVS of the layout
+python3 -m haavo.checks.rules                              # the own rule deck, rules/layout_rules.drc
 ```
+
+`make test` runs pytest, then the kit's KLayout LVS and the own rule deck
+(`make checks`), then the sign-off.
+
+## Hand-over views
+
+The LEF abstract is build/lef/amplifier.lef, written by `python3 -m haavo
+views` (or `make lef`) from the layout build/layout/amplifier.gds, whose
+lower-left corner is at the origin. The macro is of class BLOCK, with its
+pins on the metal under their labels (Metal3 tracks, and the Metal4 supply
+straps vdd and vss) and its layer names those of the kit's technology LEF.
+Metal1 and Metal2 are obstructed over the whole block, and every other metal
+shape is an obstruction, so a router may cross the block on Metal3 and above
+between the block's own shapes. A place-and-route flow reads the kit's
+technology LEF first and then this file (in OpenROAD, `read_lef` for each,
+or the macro's LEF and GDS in the flow's list of macros), and places the
+macro as it places the kit's SRAM blocks. The pins are listed in the
+following table.
+
+| Pin | Direction | Use |
+|---|---|---|
+| inp, inn | input | analog |
+| outp, outn | output | analog |
+| vocm, ibias | input | analog |
+| trim[0] to trim[5] | input | signal |
+| vdd | inout | power |
+| vss | inout | ground |
+
+The kit's KLayout LVS (its run_lvs.py in deep mode, with its default
+simplification) compares the layout with build/netlist/amplifier.cdl. That
+netlist is the SPICE netlist written with the kit's element letters (M for
+the transistors, C for the MIM capacitors) and with the floorplan's dummy
+devices, whose terminals are all on their rail. The kit's deck compares
+every device, while the sign-off's LVS drops shorted dummies, so only this
+copy lists them. The check fails on any mismatch, on a deck that does not
+finish and on a log or database that gives no verdict.
 
 The trim bench (benches/trim.py) predicts the latch code before it searches:
 from the model at a process corner, and from one operating point of the
