@@ -39,6 +39,7 @@ EXPECTED = {
     "m3_apart":        {},
     "m2_plates_close": {"M2.f_run": 1},
     "m2_plates_apart": {},
+    "placed":          {"LU.b_portion": 1, "M1.e_run": 1},
 }
 
 

@@ -145,6 +145,31 @@ def m2_plates_apart(cell):
 
 
 # ------------------------------------------------------------------------------
+# Shapes in placed cells
+# ------------------------------------------------------------------------------
+def place(cell, child, x, y):
+    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
+def placed(cell):
+    # The long_strip tie sits in a cell placed at y 10 um, beside a strip at
+    # x 2..41 um drawn in the top cell, so x 21..41 um is out of reach. A cell
+    # holding a 0.75 x 0.2 um piece is placed twice below a 0.5 um line, at
+    # 0.20 and 0.205 um, as in m1_jogged.
+    layout = cell.layout()
+    tie_cell = layout.create_cell(f"{cell.name}_tie")
+    tie(tie_cell, 0, 0, 1, 1)
+    place(cell, tie_cell, 0, 10)
+    box(cell, ACTIV, 2, 10, 41, 11)
+
+    piece = layout.create_cell(f"{cell.name}_piece")
+    box(piece, METAL1, 0, 0, 0.75, 0.2)
+    box(cell, METAL1, 0, 0, 5, 0.5)
+    place(cell, piece, 1, -0.4)
+    place(cell, piece, 1.75, -0.405)
+
+
+# ------------------------------------------------------------------------------
 # Writer
 # ------------------------------------------------------------------------------
 CASES = {
@@ -162,6 +187,7 @@ CASES = {
     "m3_apart":        m3_apart,
     "m2_plates_close": m2_plates_close,
     "m2_plates_apart": m2_plates_apart,
+    "placed":          placed,
 }
 
 
