@@ -1384,3 +1384,78 @@ first.
        diode of main at 2ca0d2a with the rest of the earlier branch, and the
        eight attempts were run again. Seven gave their earlier figures.
      - benches/swing_study.py runs of doc/reports/sizing.rst, Section 5.2.
+
+16. Cases of the LEF, the kit's KLayout LVS and the own layout rules
+--------------------------------------------------------------------
+
+The cases below were found while the LEF, the kit's KLayout LVS and the own
+rule deck rules/layout_rules.drc were added. The circuit and its sizes are
+unchanged, so the work had no separate review. The cases are listed in the
+following table, most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 94
+     - The kit's LVS deck (run_lvs.py) exits with code 0 when the netlists
+       do not match, so a flow that reads its exit code passes every
+       mismatch.
+     - major
+     - haavo/checks/klayout_lvs.py reads the deck's verdict from its log and
+       every device, net and pin pair from its database, and fails when they
+       disagree or either is missing.
+     - tests/test_klayout_lvs.py: a device 1 % wider, the netlist without
+       dummies, the open DAC bit of tests/faults/dac_bit_open.patch, and a
+       log without a verdict or against its database.
+   * - 95
+     - The kit's LU.b flags only an N+ region that touches no tie's 20 um
+       reach at all. An N+ region whose far edge lies 20.1 um from its tie,
+       and a strip running from 1 to 40 um away, both pass it.
+     - major
+     - The own rule LU.b_portion flags every part of N+ Activ in PWell
+       beyond a 20 um disc around a contacted substrate tie. The amplifier
+       has no marker.
+     - tests/test_rules.py, cases tie_far, tie_near, long_strip, ring_tie.
+   * - 96
+     - The kit's M1.e, Mn.e and Mn.f keep only edge pairs whose own
+       projection exceeds the run, and check metal against its own wide part.
+       A neighbour jogged by 5 nm into two 0.75 um pieces, two 0.5 um lines
+       0.21 um apart, and two 10.5 um plates 0.55 um apart all pass them.
+     - major
+     - The own rules M1.e_run to M5.f_run check the space on the metal
+       alone, keep a gap with one edge on a wide line, and merge touching
+       gaps into one run. The amplifier has no marker.
+     - tests/test_rules.py, cases m1_jogged, m1_both_wide, m2_plates_close
+       and their passing neighbours.
+   * - 97
+     - The kit's LVS read the SPICE netlist's subcircuit calls of the PSP
+       models as no devices, and once it read devices it reported the three
+       merged groups of dummy devices that the floorplan draws.
+     - minor
+     - haavo views writes build/netlist/amplifier.cdl, with the kit's
+       element letters and the floorplan's dummy devices. The netlist that
+       is simulated and the sign-off's LVS keep no dummies.
+     - tests/test_klayout_lvs.py, the amplifier and the netlist without
+       dummies.
+   * - 98
+     - The GDS held a device cell that the floorplan drew while it tried row
+       widths but never placed, as a second top cell, and the block's
+       lower-left corner sat at x = -52.2 um, where a LEF with ORIGIN 0 0
+       does not fit it.
+     - minor
+     - The layout writer drops unplaced cells and moves the block to the
+       origin before it writes the GDS.
+     - tests/test_lef.py, one top cell at the origin.
+   * - 99
+     - The sign-off tool refuses [decks] in a configuration of kind analog,
+       so the own rule deck cannot run inside the sign-off.
+     - minor
+     - Listed in signoff/pending as a tool row. make checks runs the deck
+       and fails on any marker.
+     - make checks in .ci/run.
