@@ -239,9 +239,52 @@ def write(folder=FOLDER):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = (folder / f"{CELL}.sch", folder / f"{CELL}.sym")
+    text = symbol()
+    check_symbol(text)
     paths[0].write_text(schematic())
-    paths[1].write_text(symbol())
+    paths[1].write_text(text)
     return paths
+
+
+# ------------------------------------------------------------------------------
+# Symbol pins
+# ------------------------------------------------------------------------------
+PIN_BOX = re.compile(r"^B 5 [^{\n]*\{([^}]*)\}", re.MULTILINE)
+PIN_NAME = re.compile(r'(?:^|\s)name=("[^"]*"|\S+)')
+
+
+def symbol_pins(text):
+    """Pin names of a symbol in the order of its pin boxes, which is the order
+    of @pinlist in an instance line."""
+    pins = []
+    for attributes in PIN_BOX.findall(text):
+        # sim_pinnumber reorders @pinlist, and the order it gives is not read here
+        if "sim_pinnumber" in attributes:
+            raise XschemError(f"symbol pin orders by sim_pinnumber: {{{attributes}}}")
+        match = PIN_NAME.search(attributes)
+        if not match:
+            raise XschemError(f"symbol pin has no name: {{{attributes}}}")
+        pins.append(match[1].strip('"'))
+    return pins
+
+
+def check_symbol(text, ports=circuit.PORTS):
+    """Fails unless the symbol lists exactly the subcircuit ports, in their order."""
+    pins, ports = symbol_pins(text), list(ports)
+    if not pins:
+        raise XschemError("symbol has no pins")
+    if "@pinlist" not in text:
+        raise XschemError("symbol format has no @pinlist")
+    if twice := sorted({pin for pin in pins if pins.count(pin) > 1}):
+        raise XschemError(f"symbol has pins {' '.join(twice)} more than once")
+    missing = [port for port in ports if port not in pins]
+    extra = [pin for pin in pins if pin not in ports]
+    if missing or extra:
+        parts = [f"lacks {' '.join(missing)}"] if missing else []
+        parts += [f"has {' '.join(extra)}, which the subcircuit does not"] if extra else []
+        raise XschemError("symbol " + " and ".join(parts))
+    if pins != ports:
+        raise XschemError(f"symbol pins run {' '.join(pins)}, and the subcircuit ports {' '.join(ports)}")
 
 
 # ------------------------------------------------------------------------------

@@ -62,6 +62,16 @@ following table.
 | vdd | inout | power |
 | vss | inout | ground |
 
+The xschem symbol (xschem/amplifier.sym) is placed by name in the testbench
+tests/cases/xschem/amplifier_tb.sch, whose xschemrc sources the kit's xschemrc
+and appends xschem/ to the library path. The testbench is opened with
+`xschem amplifier_tb.sch` from that folder, where xschem reads the xschemrc.
+It ties the trim pins for code 24, the trimmed code at tt, and prints the gain
+at mid-output (`gain_mid_db`), which tests/test_symbol_in_use.py compares with
+the trim bench within 0.1 dB. The symbol's pins must follow the subcircuit's
+ports in order, because xschem writes an instance's nets in the order of the
+symbol's pins. `check_symbol` in haavo/views/xschem.py fails otherwise.
+
 The kit's KLayout LVS (its run_lvs.py in deep mode, with its default
 simplification) compares the layout with build/netlist/amplifier.cdl. That
 netlist is the SPICE netlist written with the kit's element letters (M for
