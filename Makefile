@@ -11,11 +11,13 @@ SIZED   := build/design/amplifier.json
 NETLIST := build/netlist/amplifier.spice
 LAYOUT  := build/layout/amplifier.gds
 LEF     := build/lef/amplifier.lef
+EXTRACT := build/extracted/amplifier.spice
+OSDI    := build/veriloga/amplifier.osdi
 SOURCES := $(wildcard haavo/*.py haavo/*/*.py) design/amplifier.toml
 
-.PHONY: all tables size netlist layout lef test pytest checks signoff clean
+.PHONY: all tables size netlist layout lef extracted veriloga test pytest checks signoff clean
 
-all: tables size netlist layout lef
+all: tables size netlist layout lef extracted veriloga
 
 tables: $(TABLES)
 
@@ -26,6 +28,10 @@ netlist: $(NETLIST)
 layout: $(LAYOUT)
 
 lef: $(LEF)
+
+extracted: $(EXTRACT)
+
+veriloga: $(OSDI)
 
 # The corners run side by side, one ngspice process each
 $(TABLES): haavo/tables.py haavo/measure.py design/amplifier.toml
@@ -42,6 +48,15 @@ $(NETLIST) $(LEF) &: $(SIZED) $(SOURCES)
 
 $(LAYOUT): $(SIZED) $(SOURCES)
 	$(PYTHON) -m haavo layout
+
+# Magic's netlist of the layout with its parasitics, whose wiring
+# capacitance the Verilog-A model takes
+$(EXTRACT): $(LAYOUT) $(NETLIST)
+	signoff extract signoff/amplifier.toml
+
+# The committed model, compiled; tests/test_veriloga.py checks that it is current
+$(OSDI): veriloga/amplifier.va
+	$(PYTHON) -m haavo.views.veriloga --compile
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -29,6 +29,8 @@ def arguments(description):
     parser.add_argument("--capacitors", default="typ", choices=measure.CAPACITOR_CORNERS,
                         help="corner of the MIM capacitors, for the crossings")
     parser.add_argument("--dir", help="folder for decks and logs")
+    parser.add_argument("--osdi", action="append", default=[],
+                        help="further OSDI model for ngspice to load, such as the amplifier's Verilog-A model")
     parser.add_argument("--cell", default="amplifier", help=argparse.SUPPRESS)
     return parser
 
@@ -41,7 +43,8 @@ def setup(args, name):
         lines = measure.kit_models(args.process, args.seed, args.capacitors)
         folder = Path(args.dir) if args.dir else Path(tempfile.mkdtemp(prefix=f"haavo-{name}-"))
         folder.mkdir(parents=True, exist_ok=True)
-        return args.netlist, measure.Models(lines, args.temp, args.vdd), folder, None
+        init = measure.kit_init(folder / "init", args.osdi) if args.osdi else None
+        return args.netlist, measure.Models(lines, args.temp, args.vdd), folder, init
 
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SPICE_USERINIT_DIR")
     if missing := [variable for variable in names if not os.environ.get(variable)]:

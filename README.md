@@ -29,6 +29,7 @@ python3 -m haavo predict --process tt --seed 3 --netlist build/netlist/amplifier
                                                            # trim codes of a mismatch sample, from its operating point
 python3 -m haavo views                                     # SPICE netlist, its LVS copy, layout and LEF
 python3 -m haavo.views.xschem                              # xschem schematic and symbol, xschem/ (committed)
+python3 -m haavo.views.veriloga                            # Verilog-A model, veriloga/ (committed), and its OSDI file
 python3 -m haavo layout                                    # layout
 python3 -m haavo stretch                                   # stretch rows against signoff/pending, after the sign-off
 python3 -m haavo.checks.klayout_lvs                        # the kit's KLayout LVS of the layout
@@ -62,15 +63,51 @@ following table.
 | vdd | inout | power |
 | vss | inout | ground |
 
-The xschem symbol (xschem/amplifier.sym) is placed by name in the testbench
-tests/cases/xschem/amplifier_tb.sch, whose xschemrc sources the kit's xschemrc
-and appends xschem/ to the library path. The testbench is opened with
-`xschem amplifier_tb.sch` from that folder, where xschem reads the xschemrc.
-It ties the trim pins for code 24, the trimmed code at tt, and prints the gain
-at mid-output (`gain_mid_db`), which tests/test_symbol_in_use.py compares with
-the trim bench within 0.1 dB. The symbol's pins must follow the subcircuit's
-ports in order, because xschem writes an instance's nets in the order of the
-symbol's pins. `check_symbol` in haavo/views/xschem.py fails otherwise.
+To place the amplifier in a user's xschem, the project's xschem/ folder is
+appended to the library path in the user's xschemrc, after the kit's own
+xschemrc is sourced:
+
+```
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :/path/to/haavo/xschem
+```
+
+The symbol amplifier.sym is then placed by name, and xschem netlists it as a
+subcircuit from amplifier.sch. The testbench tests/cases/xschem/amplifier_tb.sch
+does exactly this with its own xschemrc. It ties the trim pins for code 24,
+the trimmed code at tt, and prints the gain at mid-output (`gain_mid_db`),
+which tests/test_symbol_in_use.py compares with the trim bench within 0.1 dB.
+The symbol's pins must follow the subcircuit's ports in order, because a flow
+that includes build/netlist/amplifier.spice connects an instance's nets in the
+order of the symbol's pins. `check_symbol` in haavo/views/xschem.py fails
+otherwise.
+
+The Verilog-A model veriloga/amplifier.va (module amplifier_va) is written by
+`python3 -m haavo.views.veriloga` from the stage model and the wiring
+capacitance of the extracted layout, and compiled by OpenVAF into
+build/veriloga/amplifier.osdi (`make veriloga`). It has the amplifier's pins,
+with the trim bits named trim0 to trim5, and one parameter, corner (0 tt,
+1 ss_hot, 2 ff_cold). It holds, for each corner, the output conductance and
+transconductance at the seven output levels at the trimmed code, their change
+with the code and with temperature between 27 C and the corner's own, the
+second pole, the supply current, the common-mode output conductance and the
+output limits. Past the latch code its output conductance is negative, so a
+loop around it latches where the transistors would. ngspice loads it from its
+start-up file, and a netlist then uses it through a model card:
+
+```
+* .spiceinit
+osdi '/path/to/haavo/build/veriloga/amplifier.osdi'
+
+* netlist
+.model amplifier_va_model amplifier_va corner=0
+Namp inp inn outp outn vocm ibias trim0 trim1 trim2 trim3 trim4 trim5 vdd vss amplifier_va_model
+```
+
+build/veriloga/amplifier.spice wraps it as a subcircuit amplifier with the
+transistor netlist's ports, and every bench takes `--osdi` to load it. The
+model has no common-mode loop inside, only its closed-loop output conductance,
+so the trim bench's common-mode probe does not run on it.
 
 The kit's KLayout LVS (its run_lvs.py in deep mode, with its default
 simplification) compares the layout with build/netlist/amplifier.cdl. That
@@ -135,6 +172,7 @@ PDK_ROOT (default /opt/pdk).
 |---|---|
 | design/amplifier.toml | sizes of the amplifier, each with its reason |
 | xschem/ | generated xschem schematic and symbol of the amplifier |
+| veriloga/ | generated Verilog-A model of the trimmed amplifier |
 | haavo/ | the tool: design reader, device list, tables, stage model, views, layout and LEF, and the own checks (haavo/checks/) |
 | rules/ | the own KLayout rule deck: LU.b over every part of N+ Activ, and the wide-metal spaces M1.e to M5.f over the merged parallel run |
 | benches/ | benches run by the sign-off, with their measurement scripts, and the studies run outside CI (load_study.py for load and reference variants against the drift grid, swing_study.py for output-branch variants against the gain over the swing, mismatch_study.py for the drift of mismatch samples, corner_samples.py for the trim bench's rows of mismatch samples at ss_hot or ff_cold) |
