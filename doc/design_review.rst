@@ -1459,3 +1459,104 @@ following table, most serious first.
      - Listed in signoff/pending as a tool row. make checks runs the deck
        and fails on any marker.
      - make checks in .ci/run.
+
+17. Cases of the xschem symbol in use and the Verilog-A model
+-------------------------------------------------------------
+
+The cases below were found while the symbol was placed in an xschem testbench
+and the Verilog-A model was written and compared with the extracted netlist
+(tests/test_symbol_in_use.py, tests/test_veriloga.py). The model's errors
+against the extracted netlist, from the trim bench on both, are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Gain error over the seven levels
+     - +0.27 to +0.68 dB
+     - +0.09 to +0.30 dB
+   * - Unity-gain frequency, model and layout
+     - 7.86 and 7.53 MHz (+4.4 %)
+     - 6.13 and 5.88 MHz (+4.2 %)
+   * - Phase margin, model and layout
+     - 66.7 and 64.0 degrees
+     - 66.6 and 63.7 degrees
+   * - Latch code, model and layout
+     - 29 and 29
+     - 27 and 27
+
+The cases are listed in the following table, most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 100
+     - The stage model alone, without the layout's wiring, read the
+       unity-gain frequency 10.5 % and the phase margin 6.1 degrees above
+       the extracted netlist at tt (8.32 against 7.53 MHz, 70.1 against
+       64.0 degrees), past the model's bars of 10 % and 5 degrees.
+     - major
+     - The model's generator adds the wiring capacitance of every node of
+       the stage, summed from Magic's extracted netlist, to the stage
+       model before it fits the two poles of the differential path.
+     - tests/test_veriloga.py, unity-gain and phase-margin tests.
+   * - 101
+     - A transconductance that followed the output level added its own
+       slope times the held input to the output conductance, so the model
+       read 24.5 Mohm at the outer levels against the stage model's 25.6.
+     - major
+     - The output current is gm (psi - xd), with psi the integral over the
+       output difference of the conductance over gm, so that the slope at
+       a held level is that level's conductance.
+     - tests/test_veriloga.py, gain at every level.
+   * - 102
+     - The levels lie on the edges of the model's segments, where a minimum
+       or maximum has no single slope, and at mid-output the output
+       conductance came out as zero.
+     - major
+     - Each segment is taken half-open, and psi is summed from the levels
+       outwards, so each level has one slope.
+     - tests/test_veriloga.py, gain at every level.
+   * - 103
+     - An output clamp set from V(vdd) met the held outputs while ngspice
+       stepped the sources up, so the operating point fell back to a
+       transient, which the benches refuse.
+     - minor
+     - The clamp holds the output difference within the corner's own
+       supply less 0.1 V, a fixed value.
+     - tests/test_veriloga.py, every bench run on the model.
+   * - 104
+     - xschem writes the subcircuit's port line in the symbol's pin order
+       too, so a testbench netlisted by xschem alone works with a symbol
+       whose pins are swapped, while a flow that includes
+       build/netlist/amplifier.spice crosses the nets.
+     - minor
+     - check_symbol in haavo/views/xschem.py compares the symbol's pins with
+       the netlist's ports, in order, and the xschem writer runs it.
+     - tests/test_xschem.py and tests/test_symbol_in_use.py, swapped pins.
+   * - 105
+     - With PDK naming another kit in the environment, the kit's xschemrc
+       stops partway, and xschem writes the instance as missing and exits
+       with 0.
+     - minor
+     - The testbench's xschemrc sets PDK to ihp-sg13g2, and the test fails
+       on any missing instance in the netlist.
+     - tests/test_symbol_in_use.py.
+   * - 106
+     - The model holds no common-mode loop, only its closed-loop output
+       conductance, so the trim bench's common-mode probe cannot run on it
+       and its common-mode phase margin is not modelled.
+     - minor
+     - None: the model's use is the differential path and the latch. The
+       README says so.
+     - README, Hand-over views.
