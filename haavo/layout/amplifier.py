@@ -24,10 +24,11 @@ TERMINALS = ("d", "g", "s")
 # ------------------------------------------------------------------------------
 # Floorplan constants in um
 # ------------------------------------------------------------------------------
-# Rows that do not share a tap keep ROW_GAP apart for Mn.b and pSD.b.
+# A flipped row keeps ROW_GAP (Mn.b) from a row below it and abuts a ring
+# side. Between PMOS rows the gap is filled with pSD to avoid pSD.b.
 TAP_HEIGHT  = 0.8
 RING_WIDTH  = 0.8
-ROW_GAP     = 0.35
+ROW_GAP     = 0.21
 WIDTH_RANGE = 3.0
 ASPECT      = 3.0
 STRAP_WIDTH = 1.0
@@ -389,18 +390,26 @@ class Plan:
 
     def walk(self):
         """Yields, from the bottom up, ("tap", kind, pieces, y), ("row",
-        placed, row, anchor, tap index), ("ring", kind, inner box), ("well",
-        kind, bottom, top) and last ("top", y). A ringed run's taps are cut
-        where the ring's sides cross them."""
+        placed, row, anchor, tap index), ("gap", kind, spans, bottom, top),
+        ("ring", kind, inner box, top side), ("well", kind, bottom, top) and
+        last ("top", y). A ringed run's taps are cut where the ring's sides
+        cross them, and a gap's spans are the x extents of the devices that
+        face it."""
         tap, width = um(TAP_HEIGHT), um(RING_WIDTH)
-        y, taps, previous = 0, 0, None
-        for kind, ring, rows in self.sections:
+        y, taps, previous, facing = 0, 0, None, None
+        for number, (kind, ring, rows) in enumerate(self.sections):
             if previous is not None and previous != kind:
                 y += um(self.primitives.WELL_SPACING_UM)
+                # the gap still follows a row of the other well, but its pSD stays off that row
+                facing = [] if facing is not None else None
             start = y
+            following = self.sections[number + 1] if number + 1 < len(self.sections) else None
+            # Stacked rings of one well share a side, so the lower one stays open.
+            shared = bool(ring) and following is not None and following[0] == kind and following[1] >= ring
             pieces = [(self.left, self.right)]
             if ring:
                 y += width
+                facing = None
                 pieces = [(self.left, -ring), (-ring + width, ring - width), (ring, self.right)]
                 # a piece beside the ring too short for a contact or for Act.d is left out
                 pieces = [(low, high) for low, high in pieces
@@ -412,7 +421,9 @@ class Plan:
             while index < len(rows):
                 placed, row = rows[index]
                 if row.flipped:
-                    if y > 0:
+                    if facing is not None:
+                        spans = [((trans * mos.box).left, (trans * mos.box).right) for mos, trans in facing + placed]
+                        yield "gap", kind, spans, y, y + um(ROW_GAP)
                         y += um(ROW_GAP)
                     y += row.channel + row.height
                     yield "tap", kind, pieces, y
@@ -425,12 +436,15 @@ class Plan:
                     y += tap
                 yield "row", placed, row, y, taps
                 y += row.height + row.channel
+                facing = placed
                 taps += 1
                 index += 1
 
             if ring:
-                yield "ring", kind, db.Box(-ring + width, start + width, ring - width, y)
-                y += width
+                yield "ring", kind, db.Box(-ring + width, start + width, ring - width, y), not shared
+                if not shared:
+                    y += width
+                facing = None
             yield "well", kind, start, y
             previous = kind
         yield "top", y
@@ -468,9 +482,14 @@ def draw(devices, ports, primitives=None, capacitors=()):
                 top.insert(db.CellInstArray(mos.cell.cell_index(), db.Trans(0, anchor) * trans))
             plan.router.place(row, anchor, rails[rail])
         elif event[0] == "ring":
-            _, kind, inner_box = event
-            ring = primitives.draw_guard_ring(layout, TAPS[kind], inner_box, RING_WIDTH)
+            _, kind, inner_box, top_side = event
+            ring = primitives.draw_guard_ring(layout, TAPS[kind], inner_box, RING_WIDTH, top_side)
             top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
+        elif event[0] == "gap" and event[1] == "pmos":
+            _, _, spans, bottom, upper = event
+            implant = top.shapes(layout.layer(*primitives.PSD))
+            for low, high in spans:
+                implant.insert(db.Box(low, bottom, high, upper))
         elif event[0] == "well" and event[1] == "pmos":
             wells.append(db.Box(plan.left, event[2], plan.right, event[3]))
         elif event[0] == "top":

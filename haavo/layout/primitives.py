@@ -322,14 +322,15 @@ def draw_tap(layout, kind, width, height):
     return Tap(cell=cell, metal1=db.Box(*activ))
 
 
-def draw_guard_ring(layout, kind, inner_box, ring_width):
-    """Draw a closed ptap or ntap ring in the band ring_width um wide around inner_box.
+def draw_guard_ring(layout, kind, inner_box, ring_width, top_side=True):
+    """Draw a ptap or ntap ring in the band ring_width um wide around inner_box.
 
     inner_box is in dbu, and the ring cell uses the same coordinates, so it is
     placed without a transformation. The pSD or NWell fills the band, and the
     diffusion and Metal1 keep the tap's edge distance from both sides of it,
     so the enclosed cells may abut inner_box. The band must be at least
-    TAP_MIN_UM wide.
+    TAP_MIN_UM wide. Without its top side the ring is left open, for a band
+    of the same kind that the caller places on inner_box's top edge.
     """
     check_layout(layout)
     check_tap_kind(kind)
@@ -342,14 +343,15 @@ def draw_guard_ring(layout, kind, inner_box, ring_width):
     if band < least:
         raise ValueError(f"a {kind} ring must be at least {least * DBU:g} um wide, not {ring_width} um")
 
-    cell = new_cell(layout, None, f"{kind}_ring_{inner_box.width()}x{inner_box.height()}_{band}")
+    name = f"{kind}_ring_{inner_box.width()}x{inner_box.height()}_{band}" + ("" if top_side else "_open")
+    cell = new_cell(layout, None, name)
     paint = Painter(layout, cell)
     edge = TAP_EDGE[kind]
     left, bottom, right, top = inner_box.left, inner_box.bottom, inner_box.right, inner_box.top
     outer = (left - band, bottom - band, right + band, top + band)
 
     # bottom and top sides run the full width, left and right sides fit between
-    for y0, y1 in ((outer[1], bottom), (top, outer[3])):
+    for y0, y1 in ((outer[1], bottom), (top, outer[3]))[:2 if top_side else 1]:
         tap_body(paint, kind, (outer[0], y0, outer[2], y1), (outer[0] + edge, y0 + edge, outer[2] - edge, y1 - edge))
     for x0, x1 in ((outer[0], left), (right, outer[2])):
         paint.box(PSD if kind == "ptap" else NWELL, x0, bottom, x1, top)
