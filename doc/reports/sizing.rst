@@ -1254,3 +1254,188 @@ the following table.
    * - common_mode_phase_margin, overload_recovery, gain_methods
      - met
      - 79.2 degrees, 1.77 us, 6.5e-6 dB
+
+10. Layout area
+---------------
+
+The block is drawn in rows by haavo/layout/amplifier.py. Each row sits on a
+0.8 um tap that it shares with at most one other row, the input pair and the DAC each
+have a 0.8 um guard ring, and the vss and vdd straps run down the left and
+right edges. The two MIM capacitors (30 x 14.7 um) lie over the rows and add
+nothing to the box. The device sizes of design/amplifier.toml are kept in
+every figure of this section.
+
+10.1 Lower bound
+~~~~~~~~~~~~~~~~
+
+The cell boxes that the floorplan draws for each group are listed in the
+following table, summed from Floorplan.width and Floorplan.height in
+haavo/layout/amplifier.py for the devices and for Plan.dummies. The tap share
+is 0.4 um over the width of every cell, half of a shared tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 18 18
+
+   * - Group
+     - Devices
+     - Cells, um2
+     - Dummies, um2
+     - Tap share, um2
+   * - DAC units (diodes, base, bits)
+     - 75
+     - 1779.6
+     - 237.1
+     - 378.7
+   * - Bias and DAC reference
+     - 10
+     - 1204.5
+     - 0
+     - 68.8
+   * - Common mode
+     - 14
+     - 765.2
+     - 0
+     - 88.8
+   * - Top source
+     - 4
+     - 682.2
+     - 42.0
+     - 31.7
+   * - Tail
+     - 2
+     - 437.5
+     - 0
+     - 19.2
+   * - Load
+     - 4
+     - 178.4
+     - 33.4
+     - 20.5
+   * - Input pair
+     - 4
+     - 97.9
+     - 28.8
+     - 16.2
+   * - Logic and DAC switches
+     - 18
+     - 62.5
+     - 0
+     - 12.5
+   * - Cross pair
+     - 2
+     - 39.2
+     - 9.8
+     - 9.2
+   * - Sum
+     - 133
+     - 5247.1
+     - 351.0
+     - 645.7
+
+The parts that the floorplan adds to the cells are listed in the following
+table. The straps are taken over the least height that the bound allows at
+the present width of 104.45 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Part
+     - Area, um2
+     - Basis
+   * - Guard rings
+     - 233.2
+     - input pair 28.8, DAC 204.4, at their present inner boxes
+   * - Straps
+     - 179
+     - 2.8 um of strap and gap over at least 64 um
+   * - Well spacing
+     - 13.6
+     - 0.13 um over the width
+   * - Cells, dummies and taps
+     - 6243.8
+     - previous table
+   * - Lower bound
+     - 6670
+     -
+
+The device cells alone take 5247.1 um2, so the stretch row of 4000 um2 is out
+of reach with these sizes and this MOS cell, whatever the floorplan. The long
+gates set most of it. A 1/4 um DAC unit is 5.3 x 2.13 um, and the 0.15/4 um
+fingers of the common-mode PMOS are 4.44 um apart for 0.6 um2 of gate each.
+
+10.2 Attempts
+~~~~~~~~~~~~~
+
+Each attempt changed haavo/layout/amplifier.py or haavo/layout/primitives.py
+and was measured by ``python3 -m haavo views`` and ``signoff run
+signoff/amplifier.toml --only drc,lvs,lef,pex`` (figure amplifier.area_um2).
+A kept attempt also passed ``python3 -m haavo.checks.klayout_lvs`` (match, 69
+devices), ``python3 -m haavo.checks.rules`` (0 markers), the 107 tests of
+tests/test_layout.py, test_lef.py, test_primitives.py and
+test_klayout_lvs.py, and ``git apply --check`` of every fault patch. The
+attempts are listed in the following table in the order in which they were
+made, each on top of the kept ones before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 14 36
+
+   * - No.
+     - Change
+     - Area, um2
+     - Outcome
+   * - 0
+     - none (the sign-off layout of Section 8)
+     - 8546.1
+     - 104.45 x 81.82 um
+   * - 1
+     - Row width searched from the widest device to 4 times that in
+       0.25 um steps, with ASPECT 10 instead of 3
+     - 8546.1
+     - Not kept. The search chose the same width, and the layout took 15 s
+       to build instead of 3 s.
+   * - 2
+     - The input pair's ring is left open at the top, where the DAC ring's
+       bottom side closes it
+     - 8462.5
+     - Kept. One 0.8 um band less in height.
+   * - 3
+     - Packed PMOS placed beside the input pair's ring, outside it, with the
+       rail no longer counted against the row's tracks
+     - 8462.5
+     - Not kept. One inverter moved and no row was freed. A 3.13 um row holds
+       7 tracks, and the input and cross pair take 6 nets. The common-mode
+       PMOS bring 2 or 3 nets each, and cm_ref_p (54.2 um) is longer than
+       either side beside the ring (about 40 um).
+   * - 4
+     - A flipped row that follows a ring side abuts it, without ROW_GAP
+     - 8352.9
+     - Kept. Three gaps of 0.35 um less. The last row of a ringed section
+       already abutted the ring's top side.
+   * - 5
+     - ROW_GAP from 0.35 to 0.21 um (Mn.b), with the gap between two PMOS
+       rows filled with pSD to avoid pSD.b
+     - 8279.8
+     - Kept. Five gaps of 0.14 um less.
+
+Three changes were weighed and not made. A narrower DAC is wider than it
+saves, because one base (40.3 um) or diode (44.7 um) a row with its end
+dummies gives 12 rows where there are now 6, and the diode rows (100.04 um)
+already set the block's width. Folding the 66.4 um ref_top_upper into more
+rows would only lower the least width, which the DAC sets higher. A PMOS cell
+with its diffusion 0.105 um from its sides (Act.b) instead of 0.31 um (NW.c)
+would take about 0.4 um off every PMOS cell, but a lone cell would then fail
+NW.c, which tests/test_primitives.py checks with the kit's deck.
+
+10.3 Result
+~~~~~~~~~~~
+
+The kept layout is 104.45 x 79.27 um, 8279.8 um2, against the lower bound of
+6670 um2 and the stretch row of 4000 um2. The cells and dummies fill 68 % of
+it. The largest remaining loss is the input pair's section, 7.86 um of the
+full width for about 200 um2 of cells and ring, because the PMOS that fit
+beside the ring exceed its tracks (attempt 3). The extracted rows of
+Section 8 were measured on the 8546.1 um2 layout and were not rerun on this
+one.
