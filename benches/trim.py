@@ -29,6 +29,20 @@ def _setup(args):
     return bench.setup(args, "trim")
 
 
+def _noise(models, netlist, report, folder, init, cell):
+    if not report.response or report.levels[measure.MID].latched or not report.levels[measure.MID].held:
+        report.notes.append("noise not measured: the mid level latches or is not held")
+        return {}
+    try:
+        spectrum = measure.run_noise(models, netlist, report.code, folder, init, cell)
+        figures, notes = measure.noise_figures(*spectrum, report.response)
+    except measure.BenchError as failure:
+        report.notes.append(f"noise not measured: {failure}")
+        return {}
+    report.notes.extend(notes)
+    return figures
+
+
 def main(argv=None):
     args = _arguments(argv)
     try:
@@ -47,12 +61,21 @@ def main(argv=None):
 
         # The common-mode loop is a row of the corners alone, so samples skip it.
         # A failed probe leaves its row without a figure and the others standing.
-        if not args.search_only and args.cell == "amplifier" and not predict.process_of(models)[1]:
+        sample = predict.process_of(models)[1]
+        if not args.search_only and args.cell == "amplifier" and not sample:
             try:
                 report.figures |= cmloop.run(models, netlist, report.code, Path(folder) / "cmloop",
                                              design_file.sized(), init, args.cell)
             except measure.BenchError as failure:
                 report.notes.append(f"common-mode probe failed: {failure}")
+
+        # Offset, psrr and cmrr are printed at every run, samples included.
+        # The nominal netlist is symmetric, so psrr and cmrr measure only the
+        # mismatch of a sample and, after extraction, the layout's asymmetry.
+        # Noise is a row of the corners alone, and a failed noise run leaves
+        # the other figures standing.
+        if not args.search_only and not sample:
+            report.figures |= _noise(models, netlist, report, folder, init, args.cell)
     except bench.FAILURES as failure:
         print(f"trim bench: {failure}", file=sys.stderr)
         return 1

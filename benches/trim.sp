@@ -1,7 +1,7 @@
 * amplifier open-loop bench at one trim code
 * ==============================================================================
 * trim.sp
-* Open-loop gain and output resistance over seven levels
+* Open-loop figures over seven levels, and noise at mid-output
 * ==============================================================================
 * Template filled in by haavo/measure.py, which replaces the fields between at
 * signs. Outside the control block, the runs of one cell differ only in their
@@ -12,9 +12,9 @@
 @conditions@
 
 * supplies, references and trim pins
-Vsupply  vdd     0  {vdd}
+Vsupply  vdd     0  {vdd}  ac 0
 Vvocm    vocm    0  {bench_vocm}
-Vcm      cm      0  {bench_input_cm}
+Vcm      cm      0  {bench_input_cm}  ac 0
 Iref     0       ibias  {bench_ibias}
 Vtrim0   trim0   0  {bit0*vdd}
 Vtrim1   trim1   0  {bit1*vdd}
@@ -145,7 +145,33 @@ foreach level @order@
       ac dec 20 1 10g
       let response = (v(outp) - v(outn)) / (v(inp) - v(inn))
       wrdata @response@ response
+
+      * supply and input common mode to the output difference
+      alter vinp acmag = 0
+      alter vinn acmag = 0
+      alter vsupply acmag = 1
+      ac lin 1 1 1
+      let from_supply_re = real(v(outp) - v(outn))
+      let from_supply_im = imag(v(outp) - v(outn))
+      print from_supply_re from_supply_im
+      alter vsupply acmag = 0
+      alter vcm acmag = 1
+      ac lin 1 1 1
+      let from_cm_re = real(v(outp) - v(outn))
+      let from_cm_im = imag(v(outp) - v(outn))
+      print from_cm_re from_cm_im
+      alter vcm acmag = 0
     end
+  end
+
+  * output noise at mid-output
+  * KLU has no noise analysis, so this run must be given a solver line
+  * without klu. Its input reference is made from the response of the
+  * full run.
+  if full = 4
+    noise v(outp, outn) vinp dec 10 1 100meg
+    setplot noise1
+    wrdata @response@ onoise_spectrum
   end
 end
 

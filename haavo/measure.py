@@ -47,6 +47,9 @@ SPARSE = ".option reltol=1e-5 gminsteps=0 noopiter srcsteps=100"
 PLAIN = SPARSE + " klu"
 SOLVERS = (PLAIN, SPARSE, ".option reltol=1e-5")
 
+# ngspice has no noise analysis on KLU
+NOISE_SOLVERS = (SPARSE, ".option reltol=1e-5")
+
 PORTS = set(circuit.PORTS)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FAILURES = re.compile(
@@ -183,12 +186,13 @@ def deck(models, netlist, code, temp, vdd, full, response="response.txt", cell="
          stop=None, levels=None, cm_driver="cmfb"):
     """Bench deck at one code. full is 0 for the output resistance alone, 1 for
     every figure, 2 for the operating point alone at the mid level, with the
-    extra print lines of a prediction, and 3 for the common-mode probe of a
+    extra print lines of a prediction, 3 for the common-mode probe of a
     probe copy of the netlist at the given level numbers, with cm_driver the
-    node on the driving side of the break. With stop, which a search sets, the
-    run ends at the first latching level."""
-    if full not in (0, 1, 2, 3):
-        raise BenchError(f"bench mode {full!r} is not 0, 1, 2 or 3")
+    node on the driving side of the break, and 4 for the output noise at the
+    mid level. With stop, which a search sets, the run ends at the first
+    latching level."""
+    if full not in (0, 1, 2, 3, 4):
+        raise BenchError(f"bench mode {full!r} is not 0, 1, 2, 3 or 4")
     stop = full == 0 if stop is None else stop
     targets = {level: 2 * outp - MIRROR for level, outp in enumerate(LEVELS, 1)}
     conditions = [
@@ -207,7 +211,7 @@ def deck(models, netlist, code, temp, vdd, full, response="response.txt", cell="
         "models": "\n".join(models.lines),
         "conditions": "\n".join(conditions),
         "instance": f".include {Path(netlist).resolve()}\n{instance(netlist, cell)}",
-        "order": str(MID + 1) if full == 2 else " ".join(map(str, levels or order())),
+        "order": str(MID + 1) if full in (2, 4) else " ".join(map(str, levels or order())),
         "cm_driver": cm_driver,
         "response": response,
         "prints": "\n".join(f"    {line}" for line in prints.splitlines()) if full == 2 else "",
@@ -369,17 +373,43 @@ LOOP_NAMES = ("loop_vod", "loop_input_cm", "loop_output_cm", "loop_re", "loop_im
 LOOP_CM_LIMIT = 1e-3
 
 
-def parse_loop(text):
-    """Values of the closed-loop probe, each printed once after the levels."""
+def printed_once(text, names, what):
+    """Values of the given names, each printed once in the log."""
     found = {}
     for line in text.splitlines():
-        if (match := re.fullmatch(r"(\w+) = (\S+)", line.strip())) and match[1] in LOOP_NAMES:
+        if (match := re.fullmatch(r"(\w+) = (\S+)", line.strip())) and match[1] in names:
             if match[1] in found:
                 raise BenchError(f"ngspice log has {match[1]} twice")
             found[match[1]] = _number(match[2], match[1])
-    if missing := [name for name in LOOP_NAMES if name not in found]:
-        raise BenchError(f"ngspice log lacks the loop-gain probe's {', '.join(missing)}")
+    if missing := [name for name in names if name not in found]:
+        raise BenchError(f"ngspice log lacks {what} {', '.join(missing)}")
     return found
+
+
+def parse_loop(text):
+    """Values of the closed-loop probe, each printed once after the levels."""
+    return printed_once(text, LOOP_NAMES, "the loop-gain probe's")
+
+
+REJECTION_NAMES = ("from_supply_re", "from_supply_im", "from_cm_re", "from_cm_im")
+
+
+def parse_rejection(text):
+    """Output difference at 1 Hz for 1 V on the supply and on the input
+    common mode, at the mid level."""
+    found = printed_once(text, REJECTION_NAMES, "the rejection run's")
+    return {"supply": complex(found["from_supply_re"], found["from_supply_im"]),
+            "cm": complex(found["from_cm_re"], found["from_cm_im"])}
+
+
+def parse_noise(path):
+    """Frequency and output noise density of the noise run, in V/rtHz."""
+    data = read_columns(path, "noise", 2, least=3)
+    if np.any(np.diff(data[:, 0]) <= 0) or data[0, 0] <= 0:
+        raise BenchError(f"{path}: frequencies are not positive and rising")
+    if not np.all(data[:, 1] > 0):
+        raise BenchError(f"{path}: a noise density is not positive")
+    return data[:, 0], data[:, 1]
 
 
 # ------------------------------------------------------------------------------
@@ -427,11 +457,22 @@ def least_gain(levels):
     return min(level.gain_db for level in levels)
 
 
-def figures(levels, response, failed=False):
-    """Printed figures. Gain figures turn negative where the run cannot be trusted."""
+def counts(levels):
+    """Latched levels, levels the servo did not hold, and levels whose common
+    mode missed its limit."""
     latched = sum(level.latched for level in levels)
     unheld = sum(not level.held for level in levels)
     missed = sum(not abs(level.cm - VOCM) <= CM_LIMIT for level in levels)
+    return latched, unheld, missed
+
+
+def spoiled(levels, failed=False):
+    return bool(failed or any(counts(levels)))
+
+
+def figures(levels, response, failed=False):
+    """Printed figures. Gain figures turn negative where the run cannot be trusted."""
+    latched, unheld, missed = counts(levels)
     spoiled = failed or latched or unheld or missed
 
     def signed(gain):
@@ -471,13 +512,118 @@ def figures(levels, response, failed=False):
 
 
 # ------------------------------------------------------------------------------
+# Offset, rejection and noise
+# ------------------------------------------------------------------------------
+# A rejection above 140 dB is taken as unresolved. The solver's tolerances leave
+# that much asymmetry in a symmetric netlist (tt schematic without mismatch:
+# 186 dB of psrr and 200 dB of cmrr), so such a figure is not printed.
+RESOLVED_DB = 140
+NOISE_AT    = 1e3
+
+
+def _mid(levels):
+    mid = levels[MID]
+    if mid.latched or not mid.held:
+        state = "latches" if mid.latched else "is not held by the servo"
+        raise BenchError(f"the mid level {state}")
+    return mid
+
+
+def offset_mv(levels):
+    """Input offset, signed: the held input difference at which the output
+    difference is zero."""
+    return _mid(levels).input_diff * 1e3
+
+
+def rejection_db(gain, leak, name, spoiled=False):
+    """Differential gain over the gain from the supply or the input common
+    mode to the output difference. Like the gains, it turns negative where
+    the run cannot be trusted."""
+    if not abs(gain) > 0 or not math.isfinite(abs(gain)):
+        raise BenchError(f"{name} not measured: the differential gain is {gain}")
+    if not math.isfinite(abs(leak)):
+        raise BenchError(f"{name} not measured: the gain to the output difference is {leak}")
+    if not abs(leak) > abs(gain) * 10 ** (-RESOLVED_DB / 20):
+        raise BenchError(f"{name} not measured: the output difference moves by {abs(leak):.3g} V/V, which is more than "
+                         f"{RESOLVED_DB} dB below the differential gain and is not resolved")
+    value = 20 * math.log10(abs(gain) / abs(leak))
+    return -abs(value) if spoiled else value
+
+
+def input_noise(frequency, onoise, response):
+    """Output noise density over the differential gain vod/vid of the
+    response, in V/rtHz. The response's inputs are driven by two sources of
+    0.5 V in opposite phase, so vid is 1 V."""
+    known, values = response
+    if frequency[0] < known[0] * (1 - 1e-9) or frequency[-1] > known[-1] * (1 + 1e-9):
+        raise BenchError(f"noise from {frequency[0]:g} to {frequency[-1]:g} Hz lies outside the response")
+    size = np.abs(values)
+    if not np.all(size > 0):
+        raise BenchError("the response has a zero gain")
+    gain = np.exp(np.interp(np.log(frequency), np.log(known), np.log(size)))
+    return onoise / gain
+
+
+def _log_between(frequency, values, index, target):
+    """Frequency at which values, on a log scale, reach target between points
+    index and index + 1."""
+    low, high = np.log(values[index]), np.log(values[index + 1])
+    share = (np.log(target) - low) / (high - low)
+    span = np.log(frequency[index : index + 2])
+    return float(np.exp(span[0] + share * (span[1] - span[0])))
+
+
+def density_at(frequency, density, at=NOISE_AT):
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BenchError(f"the noise run does not reach {at:g} Hz")
+    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(density))))
+
+
+def white_floor(frequency, density):
+    """Least input-referred density of the sweep, and its frequency. It
+    overstates the floor by the flicker noise left there, a few percent in
+    power where the least lies a decade above the corner. A least at the top
+    of the sweep means the density is still falling, and fails."""
+    least = int(np.argmin(density))
+    if least == len(density) - 1:
+        raise BenchError(f"the input noise still falls at {frequency[-1]:g} Hz, so no white floor is seen")
+    return float(density[least]), float(frequency[least])
+
+
+def flicker_corner(frequency, density):
+    """Frequency below the white floor's at which the density squared is twice
+    the floor's, interpolated on log scales."""
+    floor, at = white_floor(frequency, density)
+    power, target = density ** 2, 2 * floor ** 2
+    for index in range(int(np.searchsorted(frequency, at)) - 1, -1, -1):
+        if power[index] >= target:
+            return _log_between(frequency, power, index, target)
+    raise BenchError(f"the input noise stays within twice the floor's power down to {frequency[0]:g} Hz")
+
+
+def noise_figures(frequency, onoise, response):
+    """Input-referred noise at 1 kHz and its white floor, in nV/rtHz, and the
+    flicker corner in kHz. The floor and corner are left out, with a note,
+    where the sweep does not show them."""
+    density = input_noise(frequency, onoise, response)
+    values, notes = {"noise_1k_nv": density_at(frequency, density) * 1e9}, []
+    try:
+        values["noise_floor_nv"] = white_floor(frequency, density)[0] * 1e9
+        values["flicker_corner_khz"] = flicker_corner(frequency, density) / 1e3
+    except BenchError as failure:
+        notes.append(f"noise floor or flicker corner not measured: {failure}")
+    return values, notes
+
+
+# ------------------------------------------------------------------------------
 # One code
 # ------------------------------------------------------------------------------
 def run_code(models, netlist, code, temp, vdd, folder, full=True, init=None, cell="amplifier", stop=None,
              with_loop=False, solvers=SOLVERS):
     """Levels at one code, and with full also the mid-level open-loop response,
-    and with with_loop the closed-loop probe's values as a third item. Without
-    full the run stops at the first latching level, unless stop is False."""
+    and with with_loop the closed-loop probe's values and the log as third and
+    fourth items. Without full the run stops at the first latching level,
+    unless stop is False."""
     kind = "measure" if full else "trim" if stop is not False else "latch"
     name = f"{kind}_code{code:02d}_{temp:g}C_{vdd:g}V"
     response = f"{name}.response"
@@ -487,5 +633,15 @@ def run_code(models, netlist, code, temp, vdd, folder, full=True, init=None, cel
     if with_loop:
         if not full:
             raise BenchError("the loop-gain probe runs only with every figure")
-        return levels, parse_response(Path(folder) / response), parse_loop(log)
+        return levels, parse_response(Path(folder) / response), parse_loop(log), log
     return levels, parse_response(Path(folder) / response) if full else None
+
+
+def run_noise(models, netlist, code, folder, init=None, cell="amplifier", solvers=NOISE_SOLVERS):
+    """Frequency and output noise density at the mid level, at the models' own
+    conditions."""
+    name = f"noise_code{code:02d}_{models.temp:g}C_{models.vdd:g}V"
+    spectrum = f"{name}.spectrum"
+    simulate_with(lambda solver: deck(models, netlist, code, models.temp, models.vdd, 4, spectrum, cell, solver),
+                  folder, name, models.temp, init, solvers)
+    return parse_noise(Path(folder) / spectrum)

@@ -119,6 +119,7 @@ class Report:
     notes: list = field(default_factory=list)
     code: int = None
     levels: list = field(default_factory=list)
+    response: tuple = None
 
 
 def search_figures(search):
@@ -147,6 +148,30 @@ def latch_test(models, netlist, folder, init, cell, temp):
         return any(level.latched for level in levels)
 
     return latches
+
+
+def offset_and_rejection(levels, log, failed, notes):
+    """Offset, psrr and cmrr of a full run. A figure that cannot be measured is
+    left out with a note."""
+    figures = {}
+    try:
+        figures["offset_mv"] = measure.offset_mv(levels)
+    except measure.BenchError as failure:
+        notes.append(f"offset not measured: {failure}")
+
+    # psrr and cmrr
+    try:
+        rejection = measure.parse_rejection(log)
+    except measure.BenchError as failure:
+        notes.append(f"psrr and cmrr not measured: {failure}")
+        return figures
+    spoiled = measure.spoiled(levels, failed)
+    for name, source in (("psrr_db", "supply"), ("cmrr_db", "cm")):
+        try:
+            figures[name] = measure.rejection_db(levels[measure.MID].gain, rejection[source], name, spoiled)
+        except measure.BenchError as failure:
+            notes.append(str(failure))
+    return figures
 
 
 def trim_and_measure(netlist, models, folder, init=None, cell="amplifier", code=None, search_only=False,
@@ -178,14 +203,15 @@ def trim_and_measure(netlist, models, folder, init=None, cell="amplifier", code=
     if search_only:
         return report
 
-    levels, response, loop = measure.run_code(models, netlist, code, models.temp, models.vdd, folder, init=init,
-                                              cell=cell, with_loop=True)
-    report.levels = levels
+    levels, response, loop, log = measure.run_code(models, netlist, code, models.temp, models.vdd, folder,
+                                                   init=init, cell=cell, with_loop=True)
+    report.levels, report.response = levels, response
     figures = measure.figures(levels, response, failed)
     try:
         figures |= measure.loop_figures(loop, figures["gain_mid_db"])
     except measure.BenchError as failure:
         report.notes.append(f"loop-gain probe failed: {failure}")
+    figures |= offset_and_rejection(levels, log, failed, report.notes)
     if levels[measure.MID].latched:
         report.notes.append("the mid level latches, so the loop-gain probe compares the size of two gains of a "
                             "latched stage")

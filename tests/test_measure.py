@@ -551,3 +551,186 @@ def test_missing_or_garbled_loop_values_fail(text, message):
 def test_zero_loop_gain_fails():
     with pytest.raises(measure.BenchError, match="cannot be compared"):
         measure.loop_figures(LOOP | {"loop_re": 0.0}, 60.0)
+
+
+# ------------------------------------------------------------------------------
+# Offset
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("input_diff", [1.5e-3, -1.5e-3])
+def test_offset_is_the_held_mid_level_input_in_millivolts(input_diff):
+    assert measure.offset_mv(levels_with(input_diff=input_diff)) == pytest.approx(input_diff * 1e3)
+
+
+def test_offset_of_a_latched_mid_level_fails():
+    routs = [2e7, 2e7, 2e7, -5e6, 2e7, 2e7, 2e7]
+    with pytest.raises(BenchError, match="mid level latches"):
+        measure.offset_mv(levels_with(routs=routs))
+
+
+def test_offset_of_an_unheld_mid_level_fails():
+    with pytest.raises(BenchError, match="not held"):
+        measure.offset_mv(levels_with(input_diff=0.3))
+
+
+# ------------------------------------------------------------------------------
+# Rejection
+# ------------------------------------------------------------------------------
+REJECTION = "from_supply_re = 0.2\nfrom_supply_im = -0.1\nfrom_cm_re = 0.03\nfrom_cm_im = 0.04\n"
+
+
+def test_rejection_run_is_read():
+    assert measure.parse_rejection(REJECTION) == {"supply": complex(0.2, -0.1), "cm": complex(0.03, 0.04)}
+
+
+@pytest.mark.parametrize("text, message", [
+    (REJECTION.replace("from_cm_im = 0.04\n", ""), "lacks the rejection run's from_cm_im"),
+    (REJECTION.replace("0.03", "x"), "not a number"),
+    (REJECTION.replace("0.03", "nan"), "not finite"),
+    (REJECTION + "from_supply_re = 0.2\n", "from_supply_re twice"),
+    ("", "lacks"),
+])
+def test_missing_or_garbled_rejection_values_fail(text, message):
+    with pytest.raises(BenchError, match=message):
+        measure.parse_rejection(text)
+
+
+def test_rejection_is_the_gain_over_the_leak():
+    assert measure.rejection_db(complex(3000.0, -40.0), complex(0.06, 0.08), "psrr_db") == pytest.approx(
+        20 * math.log10(abs(complex(3000.0, -40.0)) / 0.1))
+
+
+def test_spoiled_rejection_is_negative():
+    assert measure.rejection_db(1000.0, 0.01, "cmrr_db", spoiled=True) == pytest.approx(-100.0)
+
+
+def test_leak_above_the_gain_gives_a_negative_rejection():
+    assert measure.rejection_db(1000.0, 2000.0, "cmrr_db") == pytest.approx(-6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("leak, resolved", [(1.01e-4, True), (0.99e-4, False), (0.0, False)])
+def test_rejection_just_inside_and_outside_the_resolution(leak, resolved):
+    if resolved:
+        assert measure.rejection_db(1000.0, leak, "psrr_db") == pytest.approx(139.9, abs=0.1)
+    else:
+        with pytest.raises(BenchError, match="psrr_db not measured: .* not resolved"):
+            measure.rejection_db(1000.0, leak, "psrr_db")
+
+
+@pytest.mark.parametrize("gain, leak", [(0.0, 0.1), (1000.0, complex(math.nan, 0.0)), (complex(math.inf, 0), 0.1)])
+def test_rejection_of_a_broken_gain_fails(gain, leak):
+    with pytest.raises(BenchError, match="not measured"):
+        measure.rejection_db(gain, leak, "psrr_db")
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+NOISE_FREQUENCY = np.logspace(0, 8, 81)
+
+
+def flat_response(gain=1000.0):
+    frequency = np.logspace(0, 10, 201)
+    return frequency, np.full(len(frequency), complex(0.0, gain))
+
+
+def flicker_density(frequency, floor=30e-9, corner=50e3, rise=20e6):
+    """Input density of a floor with a flicker corner, rising again above
+    rise, as the gain's second pole makes it."""
+    return floor * np.sqrt(1 + corner / frequency) * np.sqrt(1 + (frequency / rise) ** 2)
+
+
+def write_noise(path, frequency, density):
+    path.write_text("".join(f" {f:.10e}  {value:.10e} \n" for f, value in zip(frequency, density)))
+    return path
+
+
+def test_noise_spectrum_is_read(tmp_path):
+    density = flicker_density(NOISE_FREQUENCY)
+    frequency, onoise = measure.parse_noise(write_noise(tmp_path / "n.txt", NOISE_FREQUENCY, density))
+    assert np.allclose(frequency, NOISE_FREQUENCY) and np.allclose(onoise, density, rtol=1e-9)
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("1 2e-6\n10 1e-6 3\n100 1e-7\n", "columns"),
+    ("1 2e-6\n10 x\n100 1e-7\n", "not a number"),
+    ("1 2e-6\n10 nan\n100 1e-7\n", "not finite"),
+    ("1 2e-6\n10 0\n100 1e-7\n", "not positive"),
+    ("1 2e-6\n10 -1e-6\n100 1e-7\n", "not positive"),
+    ("10 2e-6\n1 1e-6\n100 1e-7\n", "rising"),
+    ("1 2e-6\n10 1e-6\n", "holds 2"),
+    ("", "holds 0"),
+])
+def test_garbled_noise_spectrum_fails(tmp_path, text, reason):
+    path = tmp_path / "n.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError, match=reason):
+        measure.parse_noise(path)
+
+
+def test_missing_noise_spectrum_fails(tmp_path):
+    with pytest.raises(BenchError, match="noise"):
+        measure.parse_noise(tmp_path / "absent.txt")
+
+
+def test_output_noise_is_referred_by_the_differential_gain():
+    onoise = flicker_density(NOISE_FREQUENCY) * 1000.0
+    density = measure.input_noise(NOISE_FREQUENCY, onoise, flat_response(1000.0))
+    assert np.allclose(density, flicker_density(NOISE_FREQUENCY), rtol=1e-9)
+
+
+def test_noise_outside_the_response_fails():
+    frequency = np.logspace(0, 11, 12)
+    with pytest.raises(BenchError, match="outside the response"):
+        measure.input_noise(frequency, np.ones(12), flat_response())
+
+
+def test_noise_figures_of_a_known_spectrum():
+    values, notes = measure.noise_figures(NOISE_FREQUENCY, flicker_density(NOISE_FREQUENCY) * 1000.0,
+                                          flat_response(1000.0))
+    assert notes == []
+    assert values["noise_1k_nv"] == pytest.approx(30 * math.sqrt(1 + 50), rel=1e-6)
+
+    # The least density lies at 2 MHz, where flicker noise and the rise add
+    # 3.5 % in power, so the corner is found about 7 % low.
+    assert values["noise_floor_nv"] == pytest.approx(30.0 * math.sqrt(1.035), rel=1e-3)
+    assert 45.0 < values["flicker_corner_khz"] < 50.0
+
+
+def test_noise_without_1_khz_fails():
+    frequency = np.logspace(4, 8, 41)
+    with pytest.raises(BenchError, match="does not reach 1000 Hz"):
+        measure.noise_figures(frequency, flicker_density(frequency) * 1000.0, flat_response(1000.0))
+
+
+def test_still_falling_noise_keeps_1_khz_and_leaves_out_the_floor():
+    values, notes = measure.noise_figures(NOISE_FREQUENCY, flicker_density(NOISE_FREQUENCY, rise=1e12) * 1000.0,
+                                          flat_response(1000.0))
+    assert set(values) == {"noise_1k_nv"}
+    assert "still falls" in notes[0]
+
+
+def test_flat_noise_has_no_flicker_corner():
+    density = flicker_density(NOISE_FREQUENCY, corner=1e-3)
+    with pytest.raises(BenchError, match="within twice the floor"):
+        measure.flicker_corner(NOISE_FREQUENCY, density)
+
+
+@pytest.mark.parametrize("density, least", [
+    ([9.0, 4.0, 3.0, 5.0, 2.0, 6.0], 4),
+    ([9.0, 4.0, 2.0, 5.0, 3.0, 6.0], 2),
+])
+def test_white_floor_is_the_least_density(density, least):
+    frequency = np.logspace(0, 5, 6)
+    assert measure.white_floor(frequency, np.array(density)) == (density[least], frequency[least])
+
+
+def test_deck_of_the_noise_run_holds_the_mid_level(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(f".subckt amplifier {PORTS}\n.ends\n")
+    models = measure.Models((".lib /kit/cornerMOSlv.lib mos_tt",), 27.0, 1.2)
+    text = measure.deck(models, path, 24, 27.0, 1.2, 4, "n.spectrum", solver=measure.NOISE_SOLVERS[0])
+    assert f"foreach level {measure.MID + 1}\n" in text
+    options = [line for line in text.split("\n") if line.startswith(".option")]
+    assert ".param full=4" in text and not any("klu" in line for line in options)
+    with pytest.raises(BenchError, match="not 0, 1, 2, 3 or 4"):
+        measure.deck(models, path, 24, 27.0, 1.2, 5)

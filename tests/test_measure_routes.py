@@ -4,6 +4,7 @@
 # ==============================================================================
 import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -39,6 +40,12 @@ Bneg     outn   outp  i = 1n * v(code, vss) * v(outp, outn) * (1 + 0.5 * v(outp,
 """
 
 
+# Mismatch sample of the schematic at the trimmed code of tt, with an offset
+# of about 1.6 mV
+SEED        = 3
+SAMPLE_CODE = 24
+
+
 # ------------------------------------------------------------------------------
 # Bench runs
 # ------------------------------------------------------------------------------
@@ -68,24 +75,28 @@ def run(request):
 # ------------------------------------------------------------------------------
 # Plain decks
 # ------------------------------------------------------------------------------
-def plain(folder, netlist, cell, code, vid, elements, control):
-    """A deck of its own around the cell, with the inputs held at vid and no servo."""
+def plain(folder, netlist, cell, code, vid, elements, control, models=None, swept=False):
+    """A deck of its own around the cell, with the inputs held at vid and no servo.
+    With swept, the source vsweep sets the input difference instead."""
     bits = measure.bits(code)
     trims = " ".join(f"trim{bit}" for bit in range(measure.BITS))
     text = "\n".join([
         "* second route",
-        *measure.kit_models("tt"),
+        *(models or measure.kit_models("tt")),
         ".option reltol=1e-6",
         ".temp 27",
         f".include {netlist}",
-        "Vsupply  vdd   0     1.2",
+        "Vsupply  vdd   0     1.2  ac 0",
         "Vmeter   vdd   pin   0",
         "Vocm     vocm  0     0.6",
         "Iref     0     ibias 1u",
         *(f"Vtrim{bit}   trim{bit} 0  {1.2 * value}" for bit, value in enumerate(bits)),
-        "Vcm      cm    0     0.35",
-        f"Vp       inp   cm    dc {vid / 2:.12e}  ac 0",
-        f"Vn       cm    inn   dc {vid / 2:.12e}  ac 0",
+        "Vcm      cm    0     0.35  ac 0",
+        *([f"Vsweep   sweep 0     dc {vid:.12e}",
+           "Ep       inp   cm    sweep 0  0.5",
+           "En       cm    inn   sweep 0  0.5"] if swept else
+          [f"Vp       inp   cm    dc {vid / 2:.12e}  ac 0",
+           f"Vn       cm    inn   dc {vid / 2:.12e}  ac 0"]),
         "Cp       outp  0     1p",
         "Cn       outn  0     1p",
         f"Xdut     inp inn outp outn vocm ibias {trims} pin 0 {cell}",
@@ -100,6 +111,17 @@ def plain(folder, netlist, cell, code, vid, elements, control):
     folder.mkdir(parents=True, exist_ok=True)
     log = measure.simulate(text, folder, "route", 27.0)
     return {name: float(value) for name, value in re.findall(rf"(?m)^(\w+) = ({measure.NUMBER})$", log)}
+
+
+@pytest.fixture(scope="module")
+def sample_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sample")
+    netlist = folder / "amplifier.spice"
+    netlist.write_text(spice.netlist())
+    models = measure.Models(measure.kit_models("tt", seed=SEED), 27.0, 1.2)
+    report = trim.trim_and_measure(netlist, models, folder / "bench", code=SAMPLE_CODE)
+    assert report.figures["latched_levels"] == 0 and report.figures["unheld_levels"] == 0
+    return netlist, "amplifier", report, folder / "bench"
 
 
 def mid(report):
@@ -145,6 +167,119 @@ def test_ammeter_gives_the_supply_current(run, tmp_path):
                    ["op", "let pin_current = i(vmeter)", "print pin_current"])
     assert mid(report).supply == pytest.approx(values["pin_current"], rel=0.005)
     assert report.figures["supply_ua"] == pytest.approx(max(level.supply for level in report.levels) * 1e6)
+
+
+# ------------------------------------------------------------------------------
+# Offset and rejection of a mismatch sample
+# ------------------------------------------------------------------------------
+def sample_models():
+    return measure.kit_models("tt", seed=SEED)
+
+
+def frozen(report, folder):
+    """The servo at the mid level as fixed sources: its input difference, and
+    the small current that its forcing source still carries between the
+    outputs. Without that current the output difference of this sample sits
+    about 11 mV from the level, and psrr moves by 0.5 dB."""
+    log = measure.read(Path(folder) / f"measure_code{report.code:02d}_27C_1.2V.log", "bench log")
+    block = log.split(f"level {measure.MID + 1}\n", 1)[1]
+    force = float(re.search(rf"(?m)^force = ({measure.NUMBER})$", block)[1])
+    return mid(report).input_diff, [f"Ifrozen  outp  outn  dc {force:.12e}"]
+
+
+def stepped(run, folder, source, centre, step):
+    """Output difference at the frozen servo, and its change for a step of one
+    source, the input difference included."""
+    netlist, cell, report, bench_folder = run
+    vid, elements = frozen(report, bench_folder)
+    control = ["op", "let held = v(outp) - v(outn)", "print held",
+               f"alter {source} dc = {centre + step:.12e}", "op", "let high = v(outp) - v(outn)", "print high",
+               f"alter {source} dc = {centre - step:.12e}", "op", "let low = v(outp) - v(outn)", "print low"]
+    values = plain(folder, netlist, cell, report.code, vid, elements, control, sample_models(), swept=True)
+    return values["held"], (values["high"] - values["low"]) / (2 * step)
+
+
+def rejection(run, folder, source, centre):
+    vid, _ = frozen(run[2], run[3])
+    held, gain = stepped(run, folder / "gain", "vsweep", vid, 2e-6)
+    _, leak = stepped(run, folder / source, source, centre, 0.01)
+    assert abs(held) < 1e-4
+    return 20 * math.log10(abs(gain / leak))
+
+
+def test_open_loop_sweep_gives_the_offset(sample_run, tmp_path):
+    netlist, cell, report, _ = sample_run
+    control = ["dc vsweep -20m 20m 50u", "let vod = v(outp) - v(outn)", "meas dc crossing when vod = 0",
+               "print crossing"]
+    values = plain(tmp_path, netlist, cell, report.code, 0.0, [], control, sample_models(), swept=True)
+    offset = report.figures["offset_mv"]
+    assert abs(offset) > 0.5
+    assert offset == pytest.approx(values["crossing"] * 1e3, rel=0.02, abs=0.01)
+
+
+def test_stepped_supply_gives_the_psrr(sample_run, tmp_path):
+    figure = sample_run[2].figures["psrr_db"]
+    assert figure == pytest.approx(rejection(sample_run, tmp_path, "vsupply", 1.2), abs=0.2)
+
+
+def test_stepped_common_mode_gives_the_cmrr(sample_run, tmp_path):
+    figure = sample_run[2].figures["cmrr_db"]
+    assert figure == pytest.approx(rejection(sample_run, tmp_path, "vcm", measure.INPUT_CM), abs=0.2)
+
+
+# ------------------------------------------------------------------------------
+# Noise floor by hand
+# ------------------------------------------------------------------------------
+BOLTZMANN = 1.380649e-23
+
+# Devices whose channel noise reaches the output difference as the input
+# pair's does, at node X of each side. The top current sources add a few
+# percent more and are left out.
+NOISY = {"input": ("xinput_p0", "xinput_p1", "xinput_n0", "xinput_n1"),
+         "load":  ("xload_lower_p", "xload_lower_n"),
+         "cross": ("xcross_p", "xcross_n")}
+KINDS = {"input": "pmos", "load": "nmos", "cross": "pmos"}
+
+
+def thermal_factor(kind):
+    """fnto of the kit's low-voltage model card, which scales the channel's
+    thermal noise."""
+    library = measure.kit_models("tt")[0].split()[1]
+    text = measure.read(library.replace("cornerMOSlv.lib", "sg13g2_moslv_parm.lib"), "kit parameters")
+    card = re.search(rf"(?is)^\.model\s+sg13g2_lv_{kind}_psp\s.*?(?=^\.model)", text, re.M)
+    return float(re.search(rf"(?i)\bfnto\s*=\s*({measure.NUMBER})", card[0])[1])
+
+
+def channel_noise(gm, gds, factor, temp=27.0):
+    """Drain current noise in A^2/Hz of a long channel from its small-signal
+    conductances: gamma runs from 2/3 in saturation to 1 at zero drain
+    voltage, with gd0 = gm + gds and eta = gds / gd0 in the square law."""
+    gd0 = gm + gds
+    eta = gds / gd0
+    gamma = 2 / 3 * (1 + eta + eta ** 2) / (1 + eta)
+    return 4 * BOLTZMANN * (temp + 273.15) * factor * gamma * gd0
+
+
+def test_hand_noise_of_the_stage_gives_the_white_floor(amplifier_run, tmp_path):
+    netlist, cell, report = amplifier_run
+    spectrum = measure.run_noise(measure.Models(measure.kit_models("tt"), 27.0, 1.2), netlist, report.code,
+                                 tmp_path / "noise")
+    floor = measure.noise_figures(*spectrum, report.response)[0]["noise_floor_nv"] * 1e-9
+
+    # conductances at the bench's mid level
+    control = ["op"]
+    for group, devices in NOISY.items():
+        for device in devices:
+            name = f"@n.xdut.{device}.nsg13_lv_{KINDS[group]}"
+            control += [f"let gm_{device} = {name}[gm]", f"let gds_{device} = {name}[gds]",
+                        f"print gm_{device} gds_{device}"]
+    values = plain(tmp_path / "op", netlist, cell, report.code, mid(report).input_diff, [], control)
+
+    # Both sides' current noise over one side's input gm
+    total = sum(channel_noise(values[f"gm_{device}"], values[f"gds_{device}"], thermal_factor(KINDS[group]))
+                for group, devices in NOISY.items() for device in devices)
+    side = values["gm_xinput_p0"] + values["gm_xinput_p1"]
+    assert 0.7 < total / side ** 2 / floor ** 2 < 1.4
 
 
 # ------------------------------------------------------------------------------

@@ -187,6 +187,53 @@ def test_code_that_is_not_whole_fails(name, value):
 
 
 # ------------------------------------------------------------------------------
+# Offset, psrr and cmrr of a run
+# ------------------------------------------------------------------------------
+REJECTION = "from_supply_re = 0.1\nfrom_supply_im = 0\nfrom_cm_re = 0.01\nfrom_cm_im = 0\n"
+
+
+def mid_levels(rout=2e7, input_diff=-4e-4):
+    return [measure.Level(outp, rout if index == measure.MID else 2e7, outp, 1.2 - outp, input_diff, 4e-5,
+                          complex(1000.0, 0.0)) for index, outp in enumerate(measure.LEVELS)]
+
+
+def test_offset_and_rejection_of_a_run():
+    notes = []
+    figures = trim.offset_and_rejection(mid_levels(), REJECTION, False, notes)
+    assert figures == pytest.approx({"offset_mv": -0.4, "psrr_db": 80.0, "cmrr_db": 100.0})
+    assert notes == []
+
+
+def test_failed_search_fails_psrr_and_cmrr():
+    figures = trim.offset_and_rejection(mid_levels(), REJECTION, True, [])
+    assert figures["psrr_db"] == pytest.approx(-80.0) and figures["cmrr_db"] == pytest.approx(-100.0)
+    assert figures["offset_mv"] == pytest.approx(-0.4)
+
+
+def test_run_without_the_rejection_lines_prints_only_the_offset():
+    notes = []
+    figures = trim.offset_and_rejection(mid_levels(), REJECTION.replace("from_cm_re = 0.01\n", ""), False, notes)
+    assert set(figures) == {"offset_mv"}
+    assert notes == ["psrr and cmrr not measured: ngspice log lacks the rejection run's from_cm_re"]
+
+
+def test_symmetric_run_prints_no_rejection():
+    notes = []
+    text = REJECTION.replace("0.1", "0").replace("0.01", "0")
+    figures = trim.offset_and_rejection(mid_levels(), text, False, notes)
+    assert set(figures) == {"offset_mv"}
+    assert [note.split()[0] for note in notes] == ["psrr_db", "cmrr_db"]
+
+
+def test_latched_mid_level_prints_no_offset():
+    notes = []
+    figures = trim.offset_and_rejection(mid_levels(rout=-1e6), REJECTION, False, notes)
+    assert "offset_mv" not in figures
+    assert notes == ["offset not measured: the mid level latches"]
+    assert figures["psrr_db"] < 0 and figures["cmrr_db"] < 0
+
+
+# ------------------------------------------------------------------------------
 # Mismatch sample in separate processes
 # ------------------------------------------------------------------------------
 @pytest.fixture(scope="module")

@@ -741,3 +741,150 @@ bench finds no operating point at two of the seven levels with any of its
 solvers, so that crossing has no verdict on the schematic
 (signoff/pending, project:study:ss_cold_samples). The model holds 20.8 Mohm
 there for the nominal design.
+
+11. Offset, rejection and noise
+-------------------------------
+
+The trim bench also prints the input offset, the supply and common-mode
+rejection and the input-referred noise at mid-output. They are defined in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Figure
+     - Definition
+   * - offset_mv
+     - Input difference that the servo holds at the mid level, where the
+       output difference is 0, signed (mV). It is left out where the mid
+       level latches or the servo does not hold it.
+   * - psrr_db, cmrr_db
+     - Differential gain at 1 Hz over the gain from the supply, and from the
+       input common mode, to the output difference, at the mid level (dB).
+       Like the gains they turn negative where the run cannot be trusted.
+   * - noise_1k_nv
+     - Output noise density of an ngspice noise analysis at the mid level,
+       over the differential gain vod/vid of the open-loop response, at
+       1 kHz (nV/rtHz).
+   * - noise_floor_nv, flicker_corner_khz
+     - Least input-referred density from 1 Hz to 100 MHz, taken as the white
+       floor, and the frequency below it at which the density squared is
+       twice the floor's (kHz).
+
+Offset, psrr and cmrr are printed at every run. Noise is printed at the
+corners only and comes from a second ngspice run at the mid level, because
+KLU has no noise analysis and the sparse solver is needed there. A failed
+noise run leaves its figures out and the other figures standing. The nominal
+netlist is symmetric, so psrr and cmrr measure the mismatch of a sample and,
+after extraction, the layout's asymmetry. A rejection above 140 dB is not
+printed, because the tt schematic without mismatch gives 186 dB of psrr and
+200 dB of cmrr from the solver's tolerances alone.
+
+The extracted netlist gave the figures in the following table, each at its
+own trimmed code (24, 22 and 27 at the corners, 20, 26 and 25 for the
+samples). Samples print no noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - tt, seed 1
+     - tt, seed 2
+     - tt, seed 3
+   * - offset_mv
+     - -0.046
+     - -0.041
+     - -0.052
+     - -0.458
+     - -0.371
+     - -1.427
+   * - psrr_db
+     - 95.2
+     - 97.7
+     - 93.4
+     - 84.7
+     - 90.2
+     - 90.7
+   * - cmrr_db
+     - 113.5
+     - 121.7
+     - 108.8
+     - 96.5
+     - 99.1
+     - 98.9
+   * - noise_1k_nv
+     - 306.4
+     - 367.2
+     - 260.0
+     - none
+     - none
+     - none
+   * - noise_floor_nv
+     - 32.9
+     - 42.3
+     - 26.4
+     - none
+     - none
+     - none
+   * - flicker_corner_khz
+     - 81.5
+     - 70.6
+     - 91.4
+     - none
+     - none
+     - none
+
+At 1 kHz the noise is flicker noise of the input pair, the cross-coupled
+pair and the lower load devices, and it misses the row's 300 nV/rtHz at tt
+and ss_hot. The floor taken as the least density lies near 2.5 MHz, where
+flicker noise still adds about 4 % in power, so the corner reads about 7 %
+low. The added run time is two AC points at the mid level in every run (2 to
+3 s on the extracted netlist at tt) and the noise run at each corner (7 s).
+
+Each figure is checked by a second route on the schematic at tt, code 24,
+in tests/test_measure_routes.py. The results are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 15 15
+
+   * - Figure
+     - Second route
+     - Bench
+     - Route
+   * - offset_mv, seed 3
+     - Open-loop DC sweep of the input difference in steps of 50 uV, the
+       zero crossing of the output difference
+     - 1.618
+     - 1.624
+   * - psrr_db, seed 3
+     - DC steps of 10 mV on the supply and 2 uV on the input difference,
+       with the servo replaced by fixed sources
+     - 84.023
+     - 84.023
+   * - cmrr_db, seed 3
+     - The same with 10 mV on the input common mode
+     - 89.572
+     - 89.574
+   * - noise_floor_nv, nominal
+     - Channel noise of the input pair, the lower load devices and the
+       cross-coupled pair from their gm and gds, over the input gm of one side
+     - 32.6
+     - 30.2
+
+The servo holds the output difference with a small current left in its
+forcing source (-0.27 nA for seed 3), so the held input differs from the
+open-loop crossing by that current over the stage's transconductance, 6 uV
+for seed 3. The DC route of the rejection must inject the same current, since
+without it the output difference of that sample sits 11 mV from the level and
+psrr reads 0.55 dB lower. The hand calculation scales the PMOS channel noise
+by the kit's fnto of 1.85 and takes gamma from 2/3 in saturation towards 1 in
+the triode region of the lower load devices. It gives 0.86 of the simulated
+floor in power, and the test's bar is 0.7 to 1.4, while the top current
+sources add a few percent that it leaves out.
