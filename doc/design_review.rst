@@ -1560,3 +1560,80 @@ The cases are listed in the following table, most serious first.
      - None: the model's use is the differential path and the latch. The
        README says so.
      - README, Hand-over views.
+
+18. Cases of the offset, noise and rejection figures and the layout area
+------------------------------------------------------------------------
+
+The cases below were found while the trim bench was made to print the
+offset, the noise and the supply and common-mode rejection, and while the
+layout was made smaller (doc/reports/benches.rst, Section 11;
+doc/reports/sizing.rst, Section 10). The figures are those of the sign-off
+run that the datasheet quotes (doc/datasheet/run/source.txt). The cases are
+listed in the following table, most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 107
+     - The offset misses its stretch limit of 3 mV: 3.48 mV at 3 sigma over
+       the 20 samples at tt.
+     - minor
+     - None in this work: the offset comes from the mismatch of the input
+       pair and the load, and larger devices would add to an area that is
+       already out of reach. Listed in signoff/pending with its figure.
+     - Sign-off run, spec notes.
+   * - 108
+     - The noise at 1 kHz misses its stretch limit of 300 nV/rtHz at tt
+       (306) and ss_hot (367). It is flicker noise of the input pair, the
+       cross-coupled pair and the lower load devices.
+     - minor
+     - None in this work, for the same reason. Listed in signoff/pending
+       with its figures.
+     - Sign-off run, spec notes.
+   * - 109
+     - The layout's bounding box of 8279.8 um2 misses its stretch limit of
+       4000 um2, and the sized devices' cells alone take 5247 um2.
+     - minor
+     - Out of reach with these sizes, by the lower bound and the five
+       recorded attempts of doc/reports/sizing.rst, Section 10. Listed with
+       its best figure.
+     - signoff run --only drc,lvs,lef,pex of each attempt.
+   * - 110
+     - On the nominal schematic the rejection gains are not zero but at the
+       solver's tolerance, 186 dB and 200 dB below the differential gain, so
+       a figure there would be the solver's, not the circuit's.
+     - minor
+     - The bench prints no rejection above 140 dB and says so in a note,
+       so such a run is not measured. The extracted corners give 93.4 to
+       97.7 dB and 108.8 to 121.7 dB from the layout's asymmetry.
+     - tests/test_measure.py, rejection cut-off.
+   * - 111
+     - ngspice 45 has no noise analysis with the KLU solver and stops with an
+       error.
+     - minor
+     - The noise runs as a deck of its own with the sparse solver, at the
+       corners only. A failed noise run drops only the noise figures.
+     - tests/test_measure_routes.py, noise route.
+   * - 112
+     - The servo holds each level with a small current left between the
+       outputs (-0.27 nA for seed 3), so fixed inputs alone do not give its
+       operating point, and a DC route that froze the servo read the supply
+       rejection 0.55 dB low.
+     - minor
+     - The rejection routes inject the same current, read from the bench's
+       log.
+     - tests/test_measure_routes.py, rejection routes.
+   * - 113
+     - Six of the 60 samples at ss of the prediction study failed because
+       the tables were written again while the study ran.
+     - minor
+     - The ss samples were run again after the tables were complete. The
+       54 that had run before gave the same predicted and found codes
+       again.
+     - benches/prediction_study.py, doc/datasheet/run/prediction_study.csv.

@@ -22,7 +22,7 @@ less 4 guard codes. A common-mode loop holds the output common mode at vocm,
 and two MIM capacitors compensate it.
 
 Every figure in the tables of this datasheet is taken from the sign-off run
-named in Section 10. The tables and plots are written by
+named in Section 11. The tables and plots are written by
 doc/datasheet/make_datasheet.py from the copy of that run in
 doc/datasheet/run/, and tests/test_datasheet.py holds the tables to it.
 
@@ -149,17 +149,39 @@ The recovery bench closes the amplifier in a loop of gain 10, drives both
 outputs to the rails for 10 us, releases it and times the return to within
 1 % of the final output.
 
-7. Area and layout
+7. Offset, noise and rejection
+==============================
+
+The input offset is the differential input that the servo holds at
+mid-output, where the output difference is zero. The sign-off takes 3 sigma
+over the 20 samples at tt. The noise is the output noise density of a noise
+analysis at mid-output, referred to the input by the differential gain. At
+1 kHz it is flicker noise of the input pair, the cross-coupled pair and the
+lower load devices, and the flicker corner, where the density squared is
+twice its white floor, is listed with it in the following table.
+
+.. include:: tables/noise.rst
+
+The supply and common-mode rejection are the differential gain over the
+gain from the supply, or from the input common mode, to the output
+difference, in AC at 1 Hz. The stage is symmetric, so the nominal figures
+come only from the layout's own asymmetry, and the samples' figures from
+mismatch. A rejection above 140 dB is below the solver's resolution and is
+not printed, so such a run gives no figure.
+
+8. Area and layout
 ==================
 
-The layout's bounding box is the area row of Section 4. The layout is shown
+The layout's bounding box is the area row of Section 4, against a stretch
+limit that the sized devices cannot meet: their cells alone take 5247 um2
+(doc/reports/sizing.rst, Section 10). The layout is shown
 in the following figure.
 
 .. figure:: figures/layout.png
 
    Layout of the amplifier, with the two MIM capacitors in the middle.
 
-8. Views
+9. Views
 ========
 
 The hand-over views are listed in the following table.
@@ -188,8 +210,8 @@ tests/test_veriloga.py: the gain at each level within 1 dB, the unity-gain
 frequency within 10 %, the phase margin within 5 degrees and the latch code
 within one code.
 
-9. Measurement
-==============
+10. Measurement
+===============
 
 The benches behind each figure are listed in the following table. Every
 bench runs ngspice with one thread on the extracted netlist with its
@@ -231,8 +253,20 @@ and every corner has typical MIM capacitors.
      - benches/recovery.py
      - transient in a loop of gain 10
      - three corners
+   * - Offset
+     - benches/trim.py
+     - held input difference at mid-output
+     - three corners, 20 samples at tt
+   * - Supply and common-mode rejection
+     - benches/trim.py
+     - AC at 1 Hz with 1 V on the supply or the input common mode
+     - three corners, 20 samples at tt
+   * - Noise at 1 kHz, white floor, flicker corner
+     - benches/trim.py
+     - noise analysis at mid-output, referred to the differential gain
+     - three corners
 
-10. Source run
+11. Source run
 ==============
 
 The sign-off run that the tables and plots are taken from is named in the

@@ -269,7 +269,30 @@ def row_differences(data, text):
     return differences
 
 
-TABLE_WRITERS = {"rows": rows_table, "trim": trim_table, "loops": loop_table, "study": study_table}
+def noise_table(data):
+    lines = ["| Corner | Offset, mV | Noise at 1 kHz, nV/rtHz | White floor, nV/rtHz | Flicker corner, kHz | "
+             "PSRR, dB | CMRR, dB |", "|---|"]
+    for corner in CORNERS:
+        cells = [number(figure(data, "trim", corner, name)) for name in
+                 ("offset_mv", "noise_1k_nv", "noise_floor_nv", "flicker_corner_khz")]
+        cells += [number(data["figures"]["trim", corner][name]) if name in data["figures"]["trim", corner] else "none"
+                  for name in ("psrr_db", "cmrr_db")]
+        lines.append("| " + " | ".join([corner] + cells) + " |")
+    samples = [run for bench, run in data["figures"] if bench == "trim" and "sample" in run]
+    offsets = [figure(data, "trim", run, "offset_mv") for run in samples]
+    rejections = {name: [data["figures"]["trim", run][name] for run in samples if name in data["figures"]["trim", run]]
+                  for name in ("psrr_db", "cmrr_db")}
+    mean = sum(offsets) / len(offsets)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1))
+    lines.append(f"| tt, {len(samples)} samples | {number(min(offsets))} to {number(max(offsets))} "
+                 f"(sigma {number(sigma)}) | | | | "
+                 + " | ".join(f"{number(min(found))} to {number(max(found))} ({len(found)})" if found else "none"
+                              for found in rejections.values()) + " |")
+    return grid(lines)
+
+
+TABLE_WRITERS = {"rows": rows_table, "trim": trim_table, "loops": loop_table, "noise": noise_table,
+                 "study": study_table}
 
 
 def write_tables(data):

@@ -1142,6 +1142,10 @@ unity-gain frequency is 5.88 MHz at ss_hot, against at least 5.
 8. Sign-off run
 ---------------
 
+The figures of this section are those of the layout of 8546.1 um2, before
+the area work of Section 10. The datasheet (doc/datasheet/amplifier.rst)
+quotes a later run on the layout of 8279.8 um2.
+
 ``signoff run signoff/amplifier.toml`` in the working tree of this design
 signed off the extracted layout with the figures listed in the following
 table. Lock, DRC, LVS and extraction passed, and the spec check met all 13
