@@ -18,7 +18,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from haavo import bench, measure, predict, size, stage, tables, trim  # noqa: E402
+from haavo import bench, measure, operating, predict, size, stage, tables, trim  # noqa: E402
 from haavo import design as design_file  # noqa: E402
 from haavo.views.spice import NETLIST as SCHEMATIC  # noqa: E402
 from prediction_study import search_from, seeds, write_rows  # noqa: E402
@@ -96,7 +96,7 @@ def one(job):
     try:
         design = design_file.sized()
         models = measure.Models(measure.kit_models(process, seed), measure.TRIM_TEMP, measure.TRIM_VDD)
-        reading = predict.run_op(models, netlist, folder, design)
+        reading = operating.run_op(models, netlist, folder, design)
         row["op_s"] = round(time.perf_counter() - started, 2)
         started = time.perf_counter()
         prediction = predict.sample(design, process, reading)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from haavo import measure, predict  # noqa: E402
+from haavo import measure, operating, predict  # noqa: E402
 from haavo import design as design_file  # noqa: E402
 
 
@@ -38,15 +38,15 @@ def main(argv=None):
     corner, seconds = timed(lambda: predict.corner(design, args.process))
     print(f"corner {args.process}: latch code {corner.latch} in {seconds:.2f} s")
     sample, seconds = timed(lambda: predict.sample(design, args.process,
-                                                   predict.run_op(models, args.netlist, folder / "sample", design)))
+                                                   operating.run_op(models, args.netlist, folder / "sample", design)))
     print(f"sample {args.process} seed {args.seed}: latch code {sample.latch} in {seconds:.2f} s")
 
     # operating point alone, from the model's nodeset and by source stepping
-    found = predict.instances(args.netlist)
-    prints = "\n".join(predict.op_lines(found))
-    guess = "\n".join([predict.GUESSED, *predict.nodesets(design, args.process, args.netlist)])
+    found = operating.instances(args.netlist)
+    prints = "\n".join(operating.op_lines(found))
+    guess = "\n".join([operating.GUESSED, *operating.nodesets(design, args.process, args.netlist)])
     for name, solver in (("from the model's nodeset", guess), ("by source stepping alone", measure.PLAIN)):
-        text = measure.deck(models, args.netlist, predict.OP_CODE, measure.TRIM_TEMP, measure.TRIM_VDD, 2,
+        text = measure.deck(models, args.netlist, operating.OP_CODE, measure.TRIM_TEMP, measure.TRIM_VDD, 2,
                             solver=solver, prints=prints)
         _, seconds = timed(lambda: measure.simulate(text, folder / name.split()[-1], "op", measure.TRIM_TEMP))
         print(f"operating point {name}: {seconds:.2f} s")

@@ -16,7 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from haavo import measure, predict, trim  # noqa: E402
+from haavo import measure, operating, predict, trim  # noqa: E402
 from haavo import design as design_file  # noqa: E402
 from haavo.views.spice import NETLIST as SCHEMATIC  # noqa: E402
 
@@ -45,10 +45,10 @@ def one(job):
             prediction = predict.corner(design, process)
             row["op_s"] = 0.0
         else:
-            reading = predict.run_op(models, netlist, folder, design)
+            reading = operating.run_op(models, netlist, folder, design)
             row["op_s"] = round(time.perf_counter() - started, 2)
             prediction = predict.sample(design, process, reading)
-    except (predict.PredictError, measure.BenchError) as error:
+    except (predict.PredictError, operating.OperatingError, measure.BenchError) as error:
         return row | {"failure": f"prediction: {error}"}
     row["predict_s"] = round(time.perf_counter() - started, 2)
     row["predicted_latch"] = prediction.latch

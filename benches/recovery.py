@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from haavo import ROOT, bench, design, measure, predict, stage, tables  # noqa: E402
+from haavo import ROOT, bench, design, measure, operating, stage, tables  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "recovery.sp"
 
@@ -38,11 +38,11 @@ def solvers(models, netlist, code, cell="amplifier"):
     """The bench's solvers, behind one that starts from the model's nodes, where
     the model has an operating point at the held output."""
     try:
-        process, _ = predict.process_of(models)
+        process, _ = operating.process_of(models)
         conditions = stage.Conditions(process, models.temp, models.vdd)
         held = measure.VOCM + HELD_IN / BETA / 2
-        lines = predict.nodesets(design.sized(), process, netlist, cell, conditions, code, held)
-    except (predict.PredictError, stage.StageError, tables.TableError, design.DesignError):
+        lines = operating.nodesets(design.sized(), process, netlist, cell, conditions, code, held)
+    except (operating.OperatingError, stage.StageError, tables.TableError, design.DesignError):
         return SOLVERS
     return ("\n".join([GUESSED, *lines]), *SOLVERS)
 

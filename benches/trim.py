@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from haavo import bench, cmloop, measure, predict, trim  # noqa: E402
+from haavo import bench, cmloop, measure, operating, predict, trim  # noqa: E402
 from haavo import design as design_file  # noqa: E402
 
 
@@ -61,7 +61,7 @@ def main(argv=None):
 
         # The common-mode loop is a row of the corners alone, so samples skip it.
         # A failed probe leaves its row without a figure and the others standing.
-        sample = predict.process_of(models)[1]
+        sample = operating.process_of(models)[1]
         if not args.search_only and args.cell == "amplifier" and not sample:
             try:
                 report.figures |= cmloop.run(models, netlist, report.code, Path(folder) / "cmloop",

@@ -530,8 +530,8 @@ the following table.
      - Fixed: only the size of the current is read, and the terminal voltages
        give its direction. The nominal shifts are then below 0.02 mV on the
        extracted netlist.
-     - tests/test_predict.py: fingers of an extracted form summed and turned;
-       a sample without mismatch reads as shifts below 0.1 mV.
+     - tests/test_operating.py: fingers of an extracted form summed and turned;
+       tests/test_predict.py: a sample without mismatch reads as shifts below 0.1 mV.
    * - 41
      - The rows trim_prediction and trim_prediction_mismatch bound the signed
        code error from above only, so a prediction any number of codes too low
@@ -764,7 +764,7 @@ are listed in the following table.
      - serious
      - Fixed: a kit capacitor of two nodes is passed over, and any other
        instance still fails.
-     - tests/test_predict.py: MIM passed over, others refused.
+     - tests/test_operating.py: MIM passed over, others refused.
    * - 60
      - KLU stopped the recovery transient within femtoseconds on the
        extracted netlist (timestep too small at ibias), and failed the

@@ -11,10 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from haavo import design, measure, predict, stage, tables
+from haavo import design, measure, operating, predict, stage, tables
 
 # What a bench reports as a failed run, never as a figure
-FAILURES = (measure.BenchError, predict.PredictError, design.DesignError, tables.TableError, stage.StageError)
+FAILURES = (measure.BenchError, predict.PredictError, operating.OperatingError, design.DesignError, tables.TableError,
+            stage.StageError)
 
 
 def arguments(description):

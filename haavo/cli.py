@@ -8,6 +8,7 @@ import sys
 from haavo.design import DesignError
 from haavo.layout.lef import LefError
 from haavo.measure import KIT, BenchError
+from haavo.operating import OperatingError
 from haavo.pending import PendingError
 from haavo.predict import PredictError
 from haavo.size import SizeError
@@ -104,7 +105,7 @@ def _predict(args):
     import time
     from pathlib import Path
 
-    from haavo import design, measure, predict
+    from haavo import design, measure, operating, predict
 
     if args.process is None:
         raise predict.PredictError("predict needs --process")
@@ -117,7 +118,7 @@ def _predict(args):
             raise predict.PredictError("predict of a mismatch sample needs --netlist and --seed")
         models = measure.Models(measure.kit_models(args.process, args.seed), measure.TRIM_TEMP, measure.TRIM_VDD)
         folder = Path(args.dir) if args.dir else Path(tempfile.mkdtemp(prefix="haavo-predict-"))
-        prediction = predict.sample(sizes, args.process, predict.run_op(models, args.netlist, folder, sizes))
+        prediction = predict.sample(sizes, args.process, operating.run_op(models, args.netlist, folder, sizes))
     seconds = time.perf_counter() - started
     print(f"prediction from the {prediction.source} of {args.process}"
           + ("" if args.seed is None else f" seed {args.seed}") + f", in {seconds:.2f} s")
@@ -150,7 +151,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         COMMANDS[args.command](args)
-    except (DesignError, TableError, StageError, BenchError, PendingError, SizeError, PredictError, LefError) as error:
+    except (DesignError, TableError, StageError, BenchError, PendingError, SizeError, PredictError, OperatingError,
+            LefError) as error:
         print(f"haavo: {error}", file=sys.stderr)
         return 2
     return 0

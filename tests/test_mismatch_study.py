@@ -91,7 +91,7 @@ def test_unsolved_point_stays_in_the_row(monkeypatch, tmp_path):
     prediction = study.predict.Prediction(31, "operating point", shifts={"cross_p": 1e-3})
     monkeypatch.setattr(study.design_file, "sized", lambda: {})
     monkeypatch.setattr(study.measure, "kit_models", lambda process, seed: ())
-    monkeypatch.setattr(study.predict, "run_op", lambda *args: None)
+    monkeypatch.setattr(study.operating, "run_op", lambda *args: None)
     monkeypatch.setattr(study.predict, "sample", lambda *args: prediction)
 
     def latches(design, conditions, code, shifts, folder, resistance):
@@ -119,7 +119,7 @@ def test_failed_prediction_leaves_every_point_unsolved(monkeypatch, tmp_path):
 
     monkeypatch.setattr(study.design_file, "sized", lambda: {})
     monkeypatch.setattr(study.measure, "kit_models", lambda process, seed: ())
-    monkeypatch.setattr(study.predict, "run_op", fails)
+    monkeypatch.setattr(study.operating, "run_op", fails)
     found = study.one(("netlist", "ss", 4, str(tmp_path), False))
     assert found["failure"] == "prediction: ngspice did not converge"
     cells = [found[f"drift_{study.point_name(*point)}"] for point in study.POINTS["ss"]]

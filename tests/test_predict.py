@@ -8,7 +8,7 @@ import math
 
 import pytest
 
-from haavo import measure, predict, stage, tables, trim
+from haavo import measure, operating, predict, stage, tables, trim
 from haavo import design as design_file
 from haavo.views import spice
 
@@ -71,107 +71,6 @@ def test_design_without_the_dac_fails(design):
         predict.corner(broken, "tt")
 
 
-@pytest.mark.parametrize("header, message", [
-    ((".include /opt/pdk/nokit/models.lib",), "0 low-voltage MOS corners"),
-    ((".lib /x/cornerMOSlv.lib mos_tt", ".lib /x/cornerMOSlv.lib mos_ss"), "2 low-voltage MOS corners"),
-    ((".lib /x/cornerMOSlv.lib mos_sf",), "process sf has no tables"),
-])
-def test_header_without_one_known_process_fails(header, message):
-    with pytest.raises(predict.PredictError, match=message):
-        predict.process_of(measure.Models(header, 27.0, 1.2))
-
-
-def test_process_and_mismatch_of_a_header():
-    assert predict.process_of(measure.Models((".lib /x/cornerMOSlv.lib mos_ss_mismatch",), 27.0, 1.2)) == ("ss", True)
-    assert predict.process_of(measure.Models((".lib /x/cornerMOSlv.lib mos_ff",), 27.0, 1.2)) == ("ff", False)
-
-
-# A netlist under test in the extractor's form: nets carry their design name
-# before a double underscore, fingers are instances, and drain and source may
-# be swapped. The model prints currents at the working drain in an NMOS sense.
-EXTRACTED = """* two fingers of each lower load device and one dummy
-.subckt amplifier inp inn outp outn vocm ibias trim[0] trim[1] trim[2] trim[3] trim[4] trim[5] vdd vss
-X1 xp__a_1t0 cmfb__a_2t0 vss__l1 vss__l2 sg13_lv_nmos w=2u l=2u
-X2 vss__l3 cmfb__a_2t1 xp__a_1t1 vss__l2 sg13_lv_nmos w=2u l=2u
-X3 vdd__l1 vdd__l1 vdd__l1 vdd__l1 sg13_lv_pmos w=1u l=4u
-.ends
-"""
-LOG = """xdut.xp__a_1t0 = 8.0e-02
-xdut.xp__a_1t1 = 8.2e-02
-xdut.cmfb__a_2t0 = 0.29
-xdut.cmfb__a_2t1 = 0.29
-xdut.vss__l1 = 0.0
-xdut.vss__l2 = 0.0
-xdut.vss__l3 = 0.0
-@n.xdut.x1.nsg13_lv_nmos[ide] = 5.0e-07
-@n.xdut.x1.nsg13_lv_nmos[ise] = -5.0e-07
-@n.xdut.x2.nsg13_lv_nmos[ide] = 6.0e-07
-@n.xdut.x2.nsg13_lv_nmos[ise] = -6.0e-07
-"""
-
-
-@pytest.fixture
-def extracted(tmp_path):
-    path = tmp_path / "extracted.spice"
-    path.write_text(EXTRACTED)
-    return path
-
-
-def test_extracted_fingers_are_summed_and_turned(design, extracted):
-    found = predict.instances(extracted)
-    assert [instance.name for instance in found] == ["x1", "x2", "x3"]
-    reading = predict.parse_op(LOG, found, design, predict.port_nodes(extracted))
-    current, voltages = reading.elements[predict._key("nmos", "xp", "cmfb", "vss", "vss")]
-    assert current == pytest.approx(1.1e-6)
-    assert voltages == pytest.approx({"d": 0.081, "g": 0.29, "s": 0.0, "b": 0.0})
-    assert len(reading.elements) == 1
-
-
-def test_op_lines_print_both_terminals(extracted):
-    lines = predict.op_lines(predict.instances(extracted))
-    assert lines[0] == "print @n.xdut.x1.nsg13_lv_nmos[ide] @n.xdut.x1.nsg13_lv_nmos[ise]"
-
-
-@pytest.mark.parametrize("change, message", [
-    (("= 6.0e-07", "= six"), "not a number"),
-    (("@n.xdut.x2.nsg13_lv_nmos[ise] = -6.0e-07\n", ""), "lacks @n.xdut.x2"),
-    (("xdut.vss__l3 = 0.0\n", ""), "lacks xdut.vss__l3"),
-    (("xdut.vss__l1 = 0.0\n", "xdut.vss__l1 = 0.0\nxdut.vss__l1 = 0.0\n"), "twice"),
-])
-def test_garbled_operating_point_fails(design, extracted, change, message):
-    with pytest.raises(predict.PredictError, match=message.replace("[", "\\[").replace("@", "@")):
-        predict.parse_op(LOG.replace(*change), predict.instances(extracted), design, predict.port_nodes(extracted))
-
-
-def test_instance_of_no_design_device_fails(design, tmp_path):
-    path = tmp_path / "stray.spice"
-    path.write_text(EXTRACTED.replace("X3 vdd__l1 vdd__l1 vdd__l1", "X3 vdd__l1 outp__a vdd__l1"))
-    with pytest.raises(predict.PredictError, match="instance x3 joins vdd outp vdd vdd"):
-        predict.parse_op(LOG, predict.instances(path), design, predict.port_nodes(path))
-
-
-def test_mim_capacitor_is_passed_over(tmp_path):
-    path = tmp_path / "mim.spice"
-    path.write_text(EXTRACTED.replace(".ends", "X73 outn__label3xt3 cmfb__a_2t0 cap_cmim l=21u w=21u\n.ends"))
-    assert [instance.name for instance in predict.instances(path)] == ["x1", "x2", "x3"]
-
-
-@pytest.mark.parametrize("line", ["X9 outp cmfb cap_rfcmim l=21u w=21u", "X9 outp cmfb vss cap_cmim l=21u w=21u",
-                                  "X9 outp cmfb rppd w=1u l=2u"])
-def test_instance_that_is_no_transistor_fails(tmp_path, line):
-    path = tmp_path / "stray.spice"
-    path.write_text(EXTRACTED.replace(".ends", f"{line}\n.ends"))
-    with pytest.raises(predict.PredictError, match="instance X9"):
-        predict.instances(path)
-
-
-def test_netlist_without_the_cell_fails(tmp_path):
-    path = tmp_path / "other.spice"
-    path.write_text(EXTRACTED.replace("subckt amplifier", "subckt other"))
-    with pytest.raises(predict.PredictError, match="no subcircuit amplifier"):
-        predict.instances(path)
-
-
 # ------------------------------------------------------------------------------
 # Threshold shifts
 # ------------------------------------------------------------------------------
@@ -179,7 +78,7 @@ def test_shift_gives_back_the_measured_current(design):
     """A shift found from a current that the table gives at a 10 mV higher
     threshold is 10 mV, for an NMOS and a PMOS."""
     table = tables.load("tt", 27.0)
-    parts, _ = stage.elements(design, predict.OP_CODE, 1.2)
+    parts, _ = stage.elements(design, operating.OP_CODE, 1.2)
     for name, voltages in (("load_lower_p", {"d": 0.08, "g": 0.29, "s": 0.0, "b": 0.0}),
                            ("cross_p", {"d": 0.08, "g": 0.08, "s": 0.75, "b": 1.2})):
         part = next(part for part in parts if part.names[0] == name)
@@ -195,7 +94,7 @@ def test_shift_gives_back_the_measured_current(design):
 
 def test_shift_beyond_its_limit_fails(design):
     table = tables.load("tt", 27.0)
-    parts, _ = stage.elements(design, predict.OP_CODE, 1.2)
+    parts, _ = stage.elements(design, operating.OP_CODE, 1.2)
     part = next(part for part in parts if part.names[0] == "load_lower_p")
     with pytest.raises(predict.PredictError, match="no threshold shift of load_lower_p"):
         predict._shift(table, part, (1.0, {"d": 0.08, "g": 0.29, "s": 0.0, "b": 0.0}))
@@ -286,7 +185,7 @@ def test_corner_prediction_matches_the_search(design, schematic, tmp_path):
 def test_sample_prediction_matches_the_search(design, schematic, tmp_path):
     """One mismatch sample of the schematic, from its operating point."""
     models = measure.Models(measure.kit_models("tt", 3), 27.0, 1.2)
-    prediction = predict.sample(design, "tt", predict.run_op(models, schematic, tmp_path / "op", design))
+    prediction = predict.sample(design, "tt", operating.run_op(models, schematic, tmp_path / "op", design))
     assert prediction.shifts and max(abs(shift) for shift in prediction.shifts.values()) > 1e-3
     found = found_best(schematic, tmp_path / "search", "tt", 3, prediction.latch)
     error = predict.error_lsb(prediction.best, found)
@@ -297,7 +196,7 @@ def test_nominal_operating_point_gives_no_shift(design, schematic, tmp_path):
     """The tables come from the same models, so a sample without mismatch reads as
     shifts of less than 0.1 mV."""
     models = measure.Models(measure.kit_models("tt"), 27.0, 1.2)
-    shifts = predict.infer_shifts(design, "tt", predict.run_op(models, schematic, tmp_path, design))
+    shifts = predict.infer_shifts(design, "tt", operating.run_op(models, schematic, tmp_path, design))
     assert max(abs(shift) for shift in shifts.values()) < 1e-4
     assert math.isfinite(sum(shifts.values()))
 

@@ -12,6 +12,7 @@ Trim prediction
 The trim is made once at 27 C and 1.2 V. The tool names the latch code of a
 process corner or a mismatch sample before any search, and the trim bench sets
 the trimmed code from it (haavo/predict.py, ``python3 -m haavo predict``).
+The netlist and the operating point of a sample are read by haavo/operating.py.
 
 * A process corner is predicted from the tables of the corner at 27 C, the
   sizes of build/design/amplifier.json and the stage model of

@@ -173,7 +173,7 @@ PDK_ROOT (default /opt/pdk).
 | design/amplifier.toml | sizes of the amplifier, each with its reason |
 | xschem/ | generated xschem schematic and symbol of the amplifier |
 | veriloga/ | generated Verilog-A model of the trimmed amplifier |
-| haavo/ | the tool: design reader, device list, tables, stage model, views, layout and LEF, and the own checks (haavo/checks/) |
+| haavo/ | the tool: design reader, device list, tables, stage model, netlist and operating-point reading (operating.py), trim prediction (predict.py), views, layout and LEF, and the own checks (haavo/checks/) |
 | rules/ | the own KLayout rule deck: LU.b over every part of N+ Activ, and the wide-metal spaces M1.e to M5.f over the merged parallel run |
 | benches/ | benches run by the sign-off, with their measurement scripts, and the studies run outside CI (load_study.py for load and reference variants against the drift grid, swing_study.py for output-branch variants against the gain over the swing, mismatch_study.py for the drift of mismatch samples, corner_samples.py for the trim bench's rows of mismatch samples at ss_hot or ff_cold) |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
