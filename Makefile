@@ -7,6 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 TABLES  := build/tables/built.stamp
+BIPOLAR := build/tables/npn13G2.stamp
 SIZED   := build/design/amplifier.json
 NETLIST := build/netlist/amplifier.spice
 LAYOUT  := build/layout/amplifier.gds
@@ -15,11 +16,13 @@ EXTRACT := build/extracted/amplifier.spice
 OSDI    := build/veriloga/amplifier.osdi
 SOURCES := $(wildcard haavo/*.py haavo/*/*.py) design/amplifier.toml
 
-.PHONY: all tables size netlist layout lef extracted veriloga test pytest checks signoff clean
+.PHONY: all tables bipolar size netlist layout lef extracted veriloga test pytest checks signoff clean
 
-all: tables size netlist layout lef extracted veriloga
+all: tables bipolar size netlist layout lef extracted veriloga
 
 tables: $(TABLES)
+
+bipolar: $(BIPOLAR)
 
 size: $(SIZED)
 
@@ -36,6 +39,11 @@ veriloga: $(OSDI)
 # The corners run side by side, one ngspice process each
 $(TABLES): haavo/tables.py haavo/measure.py design/amplifier.toml
 	$(PYTHON) -m haavo tables
+	touch $@
+
+# npn13G2 tables of the PTAT front end, one ngspice process for each HBT corner
+$(BIPOLAR): haavo/bipolar.py haavo/tables.py haavo/measure.py
+	$(PYTHON) -m haavo tables --bipolar
 	touch $@
 
 # The model trims each process corner and checks it over the levels

@@ -28,9 +28,13 @@ def _views(args):
 
 
 def _tables(args):
-    from haavo import tables
+    from haavo import bipolar, tables
 
-    for path in tables.build(args.corners or tables.CORNERS, kit=args.kit):
+    if args.bipolar:
+        paths = bipolar.build(args.corners or bipolar.CORNERS, kit=args.kit)
+    else:
+        paths = tables.build(args.corners or tables.CORNERS, kit=args.kit)
+    for path in paths:
         print(f"wrote {path}")
 
 
@@ -138,7 +142,8 @@ COMMANDS = {"views": _views, "layout": _layout, "tables": _tables, "model": _mod
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="haavo")
     parser.add_argument("command", choices=sorted(COMMANDS))
-    parser.add_argument("--corners", nargs="+", help="tables: process corners (default tt ff ss)")
+    parser.add_argument("--corners", nargs="+", help="tables: process corners (default tt ff ss, or typ bcs wcs)")
+    parser.add_argument("--bipolar", action="store_true", help="tables: the npn13G2 tables in place of the MOS tables")
     parser.add_argument("--kit", default=KIT, help=f"tables: kit under PDK_ROOT (default {KIT})")
     parser.add_argument("--process", help="model: process corner of the tables (tt, ff, ss)")
     parser.add_argument("--temp", type=float, help="model: temperature, C")

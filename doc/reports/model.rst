@@ -367,3 +367,268 @@ mid-output: at ff, 1.26 V and code 40 the model places it at +177 kHz and
 outputs (design review, case 24). The model damps the pair less than the
 schematic, about six times at tt and 27 C, where the schematic is stable with a
 Q of about 45. No row of the trim bench measures this loop yet.
+
+6. Devices of the PTAT front end
+--------------------------------
+
+The PTAT front end sets the base-emitter voltage difference of one npn13G2
+against eight, VT ln 8 in the ideal case, across an rppd resistor, and copies
+the current into an output branch with a second rppd resistor. Every bipolar
+device is the kit's single-emitter device (Nx = 1), so the eight are eight
+instances, each at one eighth of the branch current. The sizing reads the
+npn13G2 from tables and the rppd from the kit's model cards.
+
+6.1 npn13G2 tables
+..................
+
+The tables are built by ``python3 -m haavo tables --bipolar``
+(haavo/bipolar.py). Each HBT corner (hbt_typ, hbt_bcs and hbt_wcs of
+cornerHBT.lib) is swept by one ngspice process with one thread, and the three
+run side by side in about 0.5 s. The device is placed as the kit's symbol
+writes it (``XQ1 c b e s npn13G2 Nx=1``), with emitter and substrate at ground.
+Five devices share one base node, each with its collector held at its own VCB
+above the base, so one DC sweep of VBE serves every VCB at a temperature. The
+sweep is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Range
+     - Step
+   * - VBE
+     - 0.2 to 1.05 V
+     - 2 mV
+   * - VCB
+     - 0 to 0.4 V
+     - 0.1 V
+   * - Temperature
+     - -40 to 125 C, and 27 C
+     - 15 C
+
+The kit's npn13G2 subcircuit declares le = 0.96 um and we = 0.12 um, but no
+model expression uses them. The emitter area enters through Nx alone, which
+scales the currents and capacitances with Nx/4 (a few with a power slightly
+below one) and the resistances with 4/Nx. The
+model header gives the emitter as Nx times 0.07 x 0.90 um, as the symbol's LVS
+line writes it (le = 900 nm, we = 70 nm), and Nx = 1 is the kit's default. The
+tables hold that device only.
+
+IC, IB, the local ideality and the saturation current are stored in
+build/tables/npn13G2_CORNER.npz, as arrays over temperature, VCB and VBE. The
+ideality is the slope of VBE against ln IC divided by VT, and the saturation
+current is IC exp(-VBE / (n VT)) with that local ideality. A lookup finds VBE
+at a collector current by cubic Lagrange weights on ln IC along each stored
+curve, then interpolates with cubic weights across temperature and VCB. IB and
+the saturation current are interpolated as logarithms. Lookups are limited to
+1 nA to 1 mA, because below 1 nA the simulator's gmin leakage is no longer
+small against IC. The model's self-heating (selft = 1) is left on, as in the
+kit's instance. A missing or garbled file, a curve that does not rise or does
+not span the current range, and a current, VCB or temperature outside the
+table each fail with a message.
+
+From 50 C upwards, ngspice reports that the device's temperature limiting
+function received NaN on the first Newton step of each sweep, and gmin stepping
+then converges. A direct operating point from zero at 118 C does not converge,
+so the direct decks start from 0.6 V with ``.nodeset``.
+
+The tables are compared with direct ngspice operating points, in which the
+collector current is forced and the base follows the collector VCB lower
+(tests/test_bipolar.py). Every current, VCB and temperature lies off the grid.
+The test fails above 0.1 mV in VBE or 0.5 % in IB. The errors are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - IC
+     - VCB
+     - VBE, ngspice
+     - Table error
+     - IB error
+   * - hbt_typ
+     - 43 C
+     - 1.37 uA
+     - 0 V
+     - 651.538 mV
+     - 0.0 uV
+     - +0.001 %
+   * - hbt_typ
+     - 43 C
+     - 303 nA
+     - 0.13 V
+     - 609.317 mV
+     - 0.0 uV
+     - +0.005 %
+   * - hbt_bcs
+     - -33 C
+     - 710 nA
+     - 0 V
+     - 735.587 mV
+     - 0.0 uV
+     - -0.018 %
+   * - hbt_bcs
+     - -33 C
+     - 23.7 uA
+     - 0.27 V
+     - 809.500 mV
+     - 0.0 uV
+     - +0.034 %
+   * - hbt_wcs
+     - 118 C
+     - 4.1 nA
+     - 0 V
+     - 350.408 mV
+     - -20.9 uV
+     - -0.019 %
+   * - hbt_wcs
+     - 118 C
+     - 370 uA
+     - 0.37 V
+     - 763.008 mV
+     - +0.9 uV
+     - -0.010 %
+
+The device at 1 uA and VCB = 0 is listed in the following table, as printed
+by ``python3 -m haavo.bipolar``. The slope is dVBE/dT at constant current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VBE at 27 C
+     - Slope at 27 C
+     - Ideality at 27 C
+     - Saturation current at 27 C
+     - IC/IB at 27 C
+   * - hbt_typ
+     - 665.39 mV
+     - -1.407 mV/K
+     - 1.0243
+     - 1.24e-17 A
+     - 678
+   * - hbt_bcs
+     - 659.26 mV
+     - -1.428 mV/K
+     - 1.0240
+     - 1.55e-17 A
+     - 1241
+   * - hbt_wcs
+     - 673.36 mV
+     - -1.379 mV/K
+     - 1.0247
+     - 9.24e-18 A
+     - 385
+
+The difference VBE(1 uA) - VBE(125 nA) from the tables is compared with VT ln 8
+in the following table, from the same command. The three corners agree within
+0.03 mV, so hbt_typ is listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - VT ln 8
+     - Table, hbt_typ
+     - Ratio
+   * - -40 C
+     - 41.779 mV
+     - 42.295 mV
+     - 1.0124
+   * - 27 C
+     - 53.785 mV
+     - 55.057 mV
+     - 1.0237
+   * - 125 C
+     - 71.345 mV
+     - 74.248 mV
+     - 1.0407
+
+The ratio is the mean ideality between the two currents. It exceeds the
+model's nf of 1.018 by the reverse Early effect of the emitter charge
+(ver = 5.3 V), and it rises with temperature through tnf = 1.5e-4 /K. At 27 C
+the test requires the ratio to lie within the least and greatest local
+ideality of the table between 125 nA and 1 uA (1.0233 to 1.0243), with a margin
+of 0.001, and the table's difference to agree with two direct operating points
+within 0.05 mV. It agrees within 0.05 uV.
+
+6.2 rppd resistor
+.................
+
+The rppd data are read by haavo/resistor.py from the kit's files: the sheet
+resistance from each RES section of cornerRES.lib, and the geometry, end
+resistance and temperature coefficients from the rppd subcircuit of
+resistors_mod.lib and its r3_cmc card. Parameters that the card leaves out
+(tnom = 27 C, tc2rc = 0) take the defaults of the kit's r3_cmc.va. The
+resistance of a body of width W and length L, both in um, is
+
+.. math::
+
+   R = R_{sh} \frac{L}{W + 0.012} (1 + tc_1 \Delta T + tc_2 \Delta T^2)
+     + 2 \frac{35}{W} (1 + tc_{1rc} \Delta T), \quad \Delta T = T - 27\,C
+
+The width offset is 6 nm from the subcircuit's weff and 6 nm again from the
+card's xw. Velocity saturation, depletion and self-heating (sw_et = 0 in the
+subcircuit) are left out, so the value is the low-field resistance at zero
+body bias. A missing section, a missing sheet resistance, a card without rc,
+tc1, tc2 or tc1rc, and a card parameter outside the formula each fail with a
+message. The parameters of each corner are listed in the following table, as
+printed by ``python3 -m haavo.resistor``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sheet resistance
+     - tc1
+     - tc2
+     - End resistance
+     - tc1rc
+   * - res_typ
+     - 260 ohm/sq
+     - 170e-6 /K
+     - 0.4e-6 /K²
+     - 35 ohm um
+     - -950e-6 /K
+   * - res_bcs
+     - 234 ohm/sq
+     - 170e-6 /K
+     - 0.4e-6 /K²
+     - 35 ohm um
+     - -950e-6 /K
+   * - res_wcs
+     - 286 ohm/sq
+     - 170e-6 /K
+     - 0.4e-6 /K²
+     - 35 ohm um
+     - -950e-6 /K
+
+The formula is compared with an ngspice operating point of the kit's rppd
+instance, body at ground and 0.1 V across it (tests/test_resistor.py). The
+test fails above 0.5 %. The errors are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - W / L
+     - Temperature
+     - ngspice
+     - Error
+   * - res_typ
+     - 2 / 20 um
+     - 43 C
+     - 2626.256 ohm
+     - -1.6e-7
+   * - res_bcs
+     - 1 / 10 um
+     - -31 C
+     - 2366.423 ohm
+     - -2.5e-7
+   * - res_wcs
+     - 0.5 / 7 um
+     - 112 C
+     - 4106.655 ohm
+     - -3.4e-7

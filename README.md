@@ -22,6 +22,7 @@ The steps can be run one at a time:
 
 ```
 python3 -m haavo tables                                    # gm/ID tables, build/tables/
+python3 -m haavo tables --bipolar                          # npn13G2 tables, build/tables/npn13G2_CORNER.npz
 python3 -m haavo size                                      # sizing report and drift table, build/design/amplifier.json
 python3 -m haavo model --process ss --temp 125 --vdd 1.14  # stage model, trimmed at 27 C
 python3 -m haavo predict --process tt                      # trim codes of a corner, from the model
