@@ -176,8 +176,8 @@ PDK_ROOT (default /opt/pdk).
 | veriloga/ | generated Verilog-A model of the trimmed amplifier |
 | haavo/ | the tool: design reader, device list, tables, stage model, netlist and operating-point reading (operating.py), trim prediction (predict.py), views, layout and LEF, and the own checks (haavo/checks/) |
 | rules/ | the own KLayout rule deck: LU.b over every part of N+ Activ, and the wide-metal spaces M1.e to M5.f over the merged parallel run |
-| benches/ | benches run by the sign-off, with their measurement scripts, and the studies run outside CI (load_study.py for load and reference variants against the drift grid, swing_study.py for output-branch variants against the gain over the swing, mismatch_study.py for the drift of mismatch samples, corner_samples.py for the trim bench's rows of mismatch samples at ss_hot or ff_cold) |
+| benches/ | benches run by the sign-off, with their measurement scripts, and the studies run outside CI (load_study.py for load and reference variants against the drift grid, swing_study.py for output-branch variants against the gain over the swing, mismatch_study.py for the drift of mismatch samples, corner_samples.py for the trim bench's rows of mismatch samples at ss_hot or ff_cold, ptat_study.py for a first cut of the PTAT front end over temperature) |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | doc/datasheet/ | the amplifier's datasheet (amplifier.rst), the copy of the sign-off run that it quotes (run/), and make_datasheet.py, which writes its tables and plots from that run |
-| doc/ | design review and reports (doc/reports/model.rst for the tables and model, doc/reports/sizing.rst for the sizing, doc/reports/prediction.rst for the trim prediction, doc/reports/benches.rst for the latch, loop-gain, common-mode, recovery and supply-ramp benches, the common-mode compensation, the crossings and the run times) |
+| doc/ | design review and reports (doc/reports/model.rst for the tables and model, doc/reports/sizing.rst for the sizing, doc/reports/prediction.rst for the trim prediction, doc/reports/ptat.rst for the first-cut study of the PTAT front end, doc/reports/benches.rst for the latch, loop-gain, common-mode, recovery and supply-ramp benches, the common-mode compensation, the crossings and the run times) |
 | tests/ | pytest tests; tests/cases and tests/fixtures hold their inputs |
