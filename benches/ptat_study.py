@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from haavo import BUILD, circuit, measure  # noqa: E402
 
-MODELS = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models")
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / measure.KIT / "libs.tech" / "ngspice" / "models"
 # (mos, hbt, res, vdd, trimmed code of the amplifier's sign-off run for the process)
 CORNERS = {
     "tt":              ("tt", "typ", "typ", 1.20, 24),
@@ -83,7 +83,8 @@ def deck(name, netlist, folder):
         f"dc temp {min(TEMPS)} 125 1",
         "let ptat = v(vdd) - v(out)",
         "let supply = -i(vdd)",
-        f"wrdata {name}.dat ptat supply v(e1) v(gate) v(dummy)",
+        "let vr1 = v(b8) - v(e8)",
+        f"wrdata {name}.dat ptat supply v(e1) v(gate) v(dummy) vr1",
         "echo bench done",
         ".endc",
         ".end",
@@ -97,28 +98,43 @@ def run(job):
     name, netlist, folder = job
     path = deck(name, netlist, folder)
     environment = dict(os.environ, PDK=measure.KIT, SPICE_USERINIT_DIR=str(measure.kit_init(folder)))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment,
-                          timeout=1800)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              env=environment, timeout=1800)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"{name}: ngspice did not finish in 1800 s") from None
     log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
     # The first point may need ngspice's transient operating point, which a
     # study accepts and reports; any other failure stops it.
     failure = measure.FAILURES.search(log.replace("Transient op", "transient start"))
     if done.returncode or "bench done" not in log or failure:
         raise RuntimeError(f"{name}: ngspice failed; see {folder}")
-    rows = [list(map(float, line.split())) for line in (Path(folder) / f"{name}.dat").read_text().splitlines()
-            if line.strip()]
+    data = Path(folder) / f"{name}.dat"
+    if not data.is_file():
+        raise RuntimeError(f"{name}: ngspice wrote no {data.name}; see {folder}")
+    rows = [list(map(float, line.split())) for line in data.read_text().splitlines() if line.strip()]
     # wrdata repeats the sweep in each pair of columns
     label = name + (" (transient op)" if "Transient op finished" in log else "")
-    return label, [(row[0], row[1], row[3], row[5], row[7], row[9]) for row in rows], log
+    return label, [(row[0], row[1], row[3], row[5], row[7], row[9], row[11]) for row in rows], log
+
+
+def trimmed_error(temps, values):
+    """The one-point-trimmed thermometer's reading less the true temperature,
+    at the temperature where it is largest."""
+    reference = dict(zip(temps, values))[27.0]
+    errors = [value / reference * 300.15 - (temp + 273.15) for temp, value in zip(temps, values)]
+    return max(errors, key=abs)
 
 
 def summary(name, rows):
     temps = [row[0] for row in rows]
-    ptat = dict(zip(temps, (row[1] for row in rows)))
-    reference = ptat[27.0]
-    errors = [(temp + 273.15) - ptat[temp] / reference * 300.15 for temp in temps]
-    worst = max(errors, key=abs)
-    return (f"{name:<32} ptat_27c_mv={reference * 1e3:.2f} error_c={-worst:+.2f} "
+    ptat = [row[1] for row in rows]
+    ratio = [row[1] / row[6] for row in rows]
+    # the loop's own VBE difference across R1, and the output's ratio to it
+    return (f"{name:<32} ptat_27c_mv={dict(zip(temps, ptat))[27.0] * 1e3:.2f} "
+            f"error_c={trimmed_error(temps, ptat):+.2f} dvbe_error_c={trimmed_error(temps, [row[6] for row in rows]):+.2f} "
+            f"ratio={ratio[0]:.4f}..{ratio[-1]:.4f} "
             f"supply_max_ua={max(row[2] for row in rows) * 1e6:.1f} "
             f"e1={min(row[3] for row in rows):.3f}..{max(row[3] for row in rows):.3f} V "
             f"gate={min(row[4] for row in rows):.3f}..{max(row[4] for row in rows):.3f} V")

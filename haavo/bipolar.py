@@ -340,7 +340,8 @@ class Table:
         self.vcb = np.asarray(stored["vcb"], dtype=float)
         self.vbe = np.asarray(stored["vbe"], dtype=float)
         for name, grid in (("temps", self.temps), ("vcb", self.vcb), ("vbe", self.vbe)):
-            if grid.ndim != 1 or len(grid) < 4 or np.any(np.diff(grid) <= 0):
+            # NaN compares false, so a rising check alone would let it through
+            if grid.ndim != 1 or len(grid) < 4 or not np.all(np.isfinite(grid)) or not np.all(np.diff(grid) > 0):
                 raise BipolarError(f"table {self.path}: the {name} axis is not rising")
         shape = (len(self.temps), len(self.vcb), len(self.vbe))
         self.values = {}

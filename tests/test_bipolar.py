@@ -175,6 +175,11 @@ def other_device(arrays):
     arrays["nx"] = 8
 
 
+def temperature_of_nan(arrays):
+    arrays["temps"] = np.array(arrays["temps"], dtype=float)
+    arrays["temps"][1] = np.nan
+
+
 @pytest.mark.parametrize("spoil, reason", [
     (drop_ib, "lacks ib"),
     (spoil_ic, "not finite"),
@@ -185,6 +190,7 @@ def other_device(arrays):
     (other_shape, "has shape"),
     (other_corner, "holds hbt_wcs"),
     (other_device, "Nx=8"),
+    (temperature_of_nan, "temps axis is not rising"),
 ])
 def test_garbled_table_fails(tmp_path, spoil, reason):
     arrays = tiny_arrays()

@@ -14,7 +14,10 @@ carry equal emitter currents, one with a single device and one with eight
 repeated devices, and the difference of their base-emitter voltages lies
 across an rppd resistor R1 in the eight-device branch. The bases and
 collectors are tied to the supply, so the emitters sit at the supply less
-VBE. NMOS sinks, whose common gate the amplifier's output outn drives, set
+VBE. The architecture places the bases at a bias below the supply (its
+Section 3). The first cut drops that bias, because the emitters then already
+lie inside the amplifier's input range at every corner (Section 2), and
+this study is where the choice is tested. NMOS sinks, whose common gate the amplifier's output outn drives, set
 the emitter currents, and the amplifier holds the two emitters equal. A
 third sink of the same size carries the same current through R2, ten R1
 units in series, so the output voltage across R2 is ten times VT ln 8 and
@@ -33,11 +36,13 @@ hold. Its first cut is hand-sized and is listed in the following table.
    * - Q1, Q8
      - npn13G2, Nx = 1, one and eight instances
    * - R1
-     - rppd, 1 x 40 um, about 10.6 kohm
+     - rppd, 1 x 40 um, 10.35 kohm at res_typ and 27 C (9.32 at res_bcs,
+       11.37 at res_wcs, from haavo/resistor.py)
    * - R2
      - ten R1 units in series
    * - Sinks
-     - sg13_lv_nmos, 2/2 um, gate driven by outn
+     - sg13_lv_nmos, 2/2 um, gate driven by outn, each under an NMOS
+       cascode of the same size whose gate is an ideal 0.55 V source
    * - Amplifier
      - build/extracted/amplifier.spice at the trimmed code of its sign-off
        run for the corner's process (24, 22 and 27 at tt, ss and ff)
@@ -103,11 +108,14 @@ mid level held.
      - 73.5
      - 73.1
 
-The gain stays within 1.1 dB of its best from 0.1 to 0.6 V at every corner,
-so the emitters can be sensed directly with the bases at the supply. The
-hot slow corner is the edge: at 0.7 V it has lost 5.5 dB. Note that these
-corners pair slow with hot and fast with cold, while ss_wcs at -40 C puts
-the emitters lowest, where the input pair has most room.
+The gain stays within 1.6 dB of its best from 0.1 to 0.6 V at these
+corners. The emitters are highest at ff_bcs and 125 C (0.673 V), where the
+amplifier's deck at ff, 1.26 V and 125 C, run the same way, gives 74.9, 75.3,
+75.4 and 75.5 dB at 0.5, 0.6, 0.65 and 0.7 V. At ss_wcs the emitters reach
+only 0.541 V at 125 C, inside the range where the slow hot corner keeps its
+gain, and they are lowest at ss_wcs and -40 C (0.350 V), where the input
+pair has most room. The emitters can therefore be sensed directly with the
+bases at the supply.
 
 3. Temperature error of the first cut
 -------------------------------------
@@ -115,7 +123,9 @@ the emitters lowest, where the input pair has most room.
 The three variants of the sinks that were swept are listed in the following
 table with their figures over the corners that solved. benches/ptat_study.py
 holds the third. The first two were run with its cascodes left out, and
-with its SINK_W and SINK_L at 8 um for the second.
+with its SINK_W and SINK_L at 8 um for the second. The error is the
+one-point-trimmed reading less the true temperature, at the temperature
+where it is largest.
 
 .. list-table::
    :header-rows: 1
@@ -141,19 +151,59 @@ with its SINK_W and SINK_L at 8 um for the second.
      - 50.5 to 67.7
      - 0.37 to 0.61
 
-Without a cascode the output sink's drain sits at the supply less the
-output, while the branch sinks' drains sit at the emitters, and the two
-move in opposite directions with temperature. At tt the output sink then
-carries 10.6 % more than the branch sinks at -40 C and 2.7 % less at
-125 C, which bends the output by far more than the stretch limit allows.
-Longer sinks reduce this only in part, because they work in weak
-inversion. Cascodes remove most of it. The cascodes' gate bias was an ideal
-0.55 V source in this study.
+The error has two parts, which the script prints apart for the cascoded
+variant: the error of the loop's own VBE difference across R1 read as a
+thermometer, and the ratio of the output to that difference, which would be
+exactly ten with equal sink currents. They are listed in the following
+table.
 
-The remaining error is partly the npn13G2 itself. Its VBE difference at
-1 uA and 125 nA is 1.2 % above VT ln 8 at -40 C, 2.4 % at 27 C and 4.1 %
-at 125 C (doc/reports/model.rst, Section 6), so the ratio to absolute
-temperature that a one-point trim assumes moves by about 3 % over the range.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error, C
+     - VBE difference alone, C
+     - Ratio at -40 C
+     - Ratio at 125 C
+   * - tt
+     - -4.18
+     - +6.11
+     - 10.091
+     - 9.845
+   * - ss_wcs
+     - -6.57
+     - +12.06
+     - 10.256
+     - 9.807
+   * - ff_bcs
+     - -2.70
+     - +5.91
+     - 10.049
+     - 9.875
+   * - hbt_wcs_res_bcs
+     - -5.38
+     - +5.98
+     - 10.128
+     - 9.847
+
+The total is the difference of two large terms, so the cascodes did not
+remove the mirror's error. Without them the output sink's drain sits at the
+supply less the output while the branch sinks' drains sit at the emitters,
+and the two move in opposite directions with temperature: at tt the output
+sink carried 10.6 % more than the branch sinks at -40 C and 2.7 % less at
+125 C. With the cascodes the ratio still falls by 2.4 % at tt over the range. The
+study did not separate the cause. One candidate is the sinks' drain voltage
+under the fixed 0.55 V cascode gate, which falls as their own gate rises to
+0.51 V at 125 C.
+
+The VBE difference alone reads 6 to 12 C high at 125 C after the trim. The
+npn13G2 tables give the same from the device alone: at hbt_typ, with the
+single device at 1, 5 and 20 uA against eight at an eighth of that, the
+trimmed error is -2.6, -2.5 and -2.0 C at -40 C and +6.6, +6.4 and +5.8 C at
+125 C (haavo.bipolar, delta_vbe). The current density therefore moves it
+little. Note that the eight-device branch works near and below the lower end
+of the model's stated range of VBE, 0.65 to 0.96 V (sg13g2_hbt_mod.lib), at
+high temperature, so this curvature is an extrapolation of the model.
 
 The sweep at hbt_bcs_res_wcs with the cascodes found no operating point at
 -40 C, the sweep's first point, and gave no figures. At ss_wcs and ff_bcs
@@ -167,13 +217,16 @@ state, as the architecture requires for the loop's second stable state.
 The sizing step must hold the following, found by this study:
 
 - The emitters sensed directly, with the bases at the supply, stay inside
-  the amplifier's input range at every corner, with the hot slow corner at
-  its edge.
-- The three sinks need cascodes, or another way of holding their drains
-  equal, and a real bias for the cascode gates.
-- The error after a one-point trim is a few degrees with the first cut. The
-  stretch row of 0.5 C needs the emitter current density and the bipolar's
-  departure from VT ln 8 to be part of the sizing, and the amplifier's own
-  offset of up to 2.2 mV over its samples is 4 % of VT ln 8.
+  the amplifier's input range at every corner.
+- The sink ratio must hold to about 0.1 % over the range for a share of
+  0.5 C, far tighter than the first cut's 2.4 %. The cascode bias must track
+  the sinks' gate, or the branches and the output must see equal drain
+  voltages by construction.
+- The VBE difference itself departs from a straight line through absolute
+  zero by 6 C or more at 125 C after a one-point trim, so the stretch row of
+  0.5 C cannot be met by the current density. It needs a curvature
+  correction, or a trim at a second temperature, which the specification
+  does not allow. The amplifier's offset of up to 2.2 mV over its samples is
+  a further 4 % of VT ln 8 for the mismatch row.
 - The supply current of the first cut, 50.5 to 70.1 uA with the amplifier,
   leaves room under the limit of 100 uA.
