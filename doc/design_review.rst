@@ -1637,3 +1637,102 @@ listed in the following table, most serious first.
        54 that had run before gave the same predicted and found codes
        again.
      - benches/prediction_study.py, doc/datasheet/run/prediction_study.csv.
+
+19. Review of the front end's groundwork
+----------------------------------------
+
+The netlist and operating-point reading moved from haavo/predict.py to
+haavo/operating.py, the npn13G2 tables (haavo/bipolar.py) and the rppd
+resistance from the kit's model cards (haavo/resistor.py) were added, and a
+first cut of the front end was swept over temperature (benches/ptat_study.py,
+doc/reports/ptat.rst). One reviewer who had no part in the work read these in
+full and reran the tests of the moved code, the tables, the resistance
+formula and the study. The move was found to keep its behaviour, and the
+study's loop polarity and trim formula were found right. The findings are
+listed in the following table, most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 114
+     - The study's report said that cascodes removed most of the error and
+       that the current density could meet 0.5 C. With the cascodes the
+       sink ratio still falls by 2.4 % at tt, and the VBE difference alone
+       reads 6 to 12 C high at 125 C, so the small total is two large terms
+       that cancel.
+     - major
+     - Fixed: the study prints both parts, and the report's Sections 3 and
+       4 give them and conclude that a curvature correction and a sink
+       ratio held to about 0.1 % are needed.
+     - benches/ptat_study.py, dvbe_error_c and ratio.
+   * - 115
+     - The rppd comparison with ngspice allowed 0.5 %, which a doubled tc2
+       or tc1rc (0.28 %) passed, while the agreement is 3.4e-7.
+     - minor
+     - Fixed: the bar is 1e-5.
+     - tests/test_resistor.py.
+   * - 116
+     - A NaN on the temperature or VCB axis of an npn13G2 table passed the
+       rising check, and lookups then returned NaN.
+     - minor
+     - Fixed: the axes must be finite and rising.
+     - tests/test_bipolar.py, garbled tables.
+   * - 117
+     - The model-card reader cuts a quoted expression that holds spaces
+       without an error. No such value is in the kit today.
+     - minor
+     - Open: listed here until the reader takes quoted values whole or
+       refuses them.
+     - None yet.
+   * - 118
+     - The npn13G2 tables and the study run the device outside the kit's
+       stated range of VBE 0.65 to 0.96 V at low current and high
+       temperature.
+     - minor
+     - Stated in doc/reports/model.rst, Section 6.1, and
+       doc/reports/ptat.rst, Section 3.
+     - None: a caveat of the kit's model.
+   * - 119
+     - The tables and the resistance cover no mismatch sections, which the
+       front end's mismatch row will need.
+     - minor
+     - Open, for the front end's sizing step.
+     - None yet.
+   * - 120
+     - The report's input-range summary did not match its own table and had
+       no fast hot point, where the emitters are highest.
+     - minor
+     - Fixed: the summary follows the table, and ff at 125 C and 1.26 V was
+       run at 0.5 to 0.7 V.
+     - doc/reports/ptat.rst, Section 2.
+   * - 121
+     - The first cut ties the bases to the supply, while the architecture
+       places them at a bias below it.
+     - minor
+     - Recorded with its reason in doc/reports/ptat.rst, Section 1. The
+       architecture's text is the owner's to amend.
+     - doc/reports/ptat.rst, Section 2.
+   * - 122
+     - The study's R1 was given as 10.6 kohm, where the kit's formula gives
+       10.35 kohm at res_typ and 27 C.
+     - minor
+     - Fixed in the report.
+     - haavo/resistor.py, resistance(1, 40, 27).
+   * - 123
+     - The study took the kit's path as fixed, wrote no ngspice log, and
+       stopped on a time-out or a missing result.
+     - minor
+     - Fixed: PDK_ROOT, a log per corner, and a failed corner printed as
+       such.
+     - benches/ptat_study.py at hbt_bcs_res_wcs.
+   * - 124
+     - read_op had no caller before or after the move.
+     - minor
+     - Removed.
+     - git grep read_op.

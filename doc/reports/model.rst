@@ -386,6 +386,9 @@ The tables are built by ``python3 -m haavo tables --bipolar``
 cornerHBT.lib) is swept by one ngspice process with one thread, and the three
 run side by side in about 0.5 s. The device is placed as the kit's symbol
 writes it (``XQ1 c b e s npn13G2 Nx=1``), with emitter and substrate at ground.
+Note that the kit states the model's range as VBE 0.65 to 0.96 V and VCE
+0.4 to 2.0 V (sg13g2_hbt_mod.lib), and the tables span wider, so a lookup at
+low current and high temperature is an extrapolation of the model.
 Five devices share one base node, each with its collector held at its own VCB
 above the base, so one DC sweep of VBE serves every VCB at a temperature. The
 sweep is listed in the following table.
