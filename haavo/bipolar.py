@@ -55,24 +55,13 @@ def file_name(corner):
 # Kit
 # ------------------------------------------------------------------------------
 def kit_library(kit=measure.KIT):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BipolarError(f"PDK_ROOT is not set, so kit {kit} cannot be found")
-    folder = Path(root) / kit
-    if not folder.is_dir():
-        raise BipolarError(f"kit {kit} is not under PDK_ROOT ({root})")
-    library = folder / "libs.tech" / "ngspice" / "models" / "cornerHBT.lib"
-    if not library.is_file():
-        raise BipolarError(f"kit {kit} has no ngspice library {library}")
-    return library
+    return tables.kit_library(kit, "cornerHBT.lib", BipolarError)
 
 
 def check_corner(library, corner):
     if corner not in CORNERS:
         raise BipolarError(f"no HBT corner {corner!r}; the tables cover {', '.join(CORNERS)}")
-    sections = [name.lower() for name in re.findall(r"(?im)^\.lib\s+(\S+)", library.read_text())]
-    if f"hbt_{corner}" not in sections:
-        raise BipolarError(f"{library} has no section hbt_{corner}")
+    tables.check_section(library, f"hbt_{corner}", BipolarError)
 
 
 # ------------------------------------------------------------------------------
@@ -284,17 +273,9 @@ def simulate_points(points, corner, temp, folder, kit=measure.KIT):
 # Lookup
 # ------------------------------------------------------------------------------
 def _weights(grid, value, what):
-    """Four grid indices around value and their cubic Lagrange weights."""
     if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
         raise BipolarError(f"{what} {value:.6g} is outside the table's {grid[0]:g} to {grid[-1]:g}")
-    start = int(np.clip(np.searchsorted(grid, value) - 2, 0, len(grid) - 4))
-    nodes = grid[start:start + 4]
-    weights = np.ones(4)
-    for row in range(4):
-        for column in range(4):
-            if row != column:
-                weights[row] *= (value - nodes[column]) / (nodes[row] - nodes[column])
-    return start, weights
+    return tables.bracket(grid, value)
 
 
 class Table:
@@ -377,11 +358,7 @@ class Table:
         nodes = log_ic[start:start + 4]
         if not np.all(np.isfinite(nodes)):
             raise BipolarError(f"table {self.path}: IC {ic:g} A lies below the usable part of a curve")
-        weights = np.ones(4)
-        for row in range(4):
-            for column in range(4):
-                if row != column:
-                    weights[row] *= (target - nodes[column]) / (nodes[row] - nodes[column])
+        weights = tables.lagrange(nodes, target)
         block = values[start:start + 4]
         if logarithmic:
             if np.any(block <= 0):

@@ -74,23 +74,27 @@ def file_name(corner, temp):
 # ------------------------------------------------------------------------------
 # Kit
 # ------------------------------------------------------------------------------
-def kit_library(kit=measure.KIT):
+def kit_library(kit=measure.KIT, name="cornerMOSlv.lib", error=TableError):
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise TableError(f"PDK_ROOT is not set, so kit {kit} cannot be found")
+        raise error(f"PDK_ROOT is not set, so kit {kit} cannot be found")
     folder = Path(root) / kit
     if not folder.is_dir():
-        raise TableError(f"kit {kit} is not under PDK_ROOT ({root})")
-    library = folder / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+        raise error(f"kit {kit} is not under PDK_ROOT ({root})")
+    library = folder / "libs.tech" / "ngspice" / "models" / name
     if not library.is_file():
-        raise TableError(f"kit {kit} has no ngspice library {library}")
+        raise error(f"kit {kit} has no ngspice library {library}")
     return library
 
 
-def check_corner(library, corner):
+def check_section(library, section, error=TableError):
     sections = [name.lower() for name in re.findall(r"(?im)^\.lib\s+(\S+)", library.read_text())]
-    if f"mos_{corner}" not in sections:
-        raise TableError(f"{library} has no section mos_{corner}")
+    if section not in sections:
+        raise error(f"{library} has no section {section}")
+
+
+def check_corner(library, corner):
+    check_section(library, f"mos_{corner}")
 
 
 # ------------------------------------------------------------------------------
@@ -343,18 +347,26 @@ def simulate_points(points, corner, temp, folder, kit=measure.KIT):
 # ------------------------------------------------------------------------------
 # Lookup
 # ------------------------------------------------------------------------------
-def _weights(grid, value, axis):
-    """Four grid indices around value and their cubic Lagrange weights."""
-    if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
-        raise TableError(f"{axis} {value:.6g} V is outside the table's {grid[0]:g} to {grid[-1]:g} V")
-    start = int(np.clip(np.searchsorted(grid, value) - 2, 0, len(grid) - 4))
-    nodes = grid[start:start + 4]
+def lagrange(nodes, value):
+    """Cubic Lagrange weights of four nodes at value."""
     weights = np.ones(4)
     for row in range(4):
         for column in range(4):
             if row != column:
                 weights[row] *= (value - nodes[column]) / (nodes[row] - nodes[column])
-    return start, weights
+    return weights
+
+
+def bracket(grid, value):
+    """The first of four grid indices around value, and their weights."""
+    start = int(np.clip(np.searchsorted(grid, value) - 2, 0, len(grid) - 4))
+    return start, lagrange(grid[start:start + 4], value)
+
+
+def _weights(grid, value, axis):
+    if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
+        raise TableError(f"{axis} {value:.6g} V is outside the table's {grid[0]:g} to {grid[-1]:g} V")
+    return bracket(grid, value)
 
 
 class Table:
