@@ -144,6 +144,14 @@ def parse_op(text, found, design, ports, top="xdut"):
                     for key, (current, voltages) in sums.items()})
 
 
+# The first solver starts from the model's operating point by .nodeset, which
+# adds no device, so the sample's draws are the same. Plain Newton from there
+# took 3.7 s on the extracted netlist at tt, seed 1, against 8.7 s of source
+# stepping, to the same currents within 1e-8, with the sparse solver. With KLU
+# the deck of ff_cold, seed 1, took 1.4 s against 3.5 s.
+GUESSED = ".option reltol=1e-5 gminsteps=0 srcsteps=100 klu"
+
+
 def nodesets(design, process, netlist, cell="amplifier", conditions=None, code=OP_CODE, outp=None):
     """.nodeset lines for every node of the netlist's cell that belongs to a net
     of the design, at the model's operating point: nominal, at OP_CODE and
