@@ -1736,3 +1736,10 @@ listed in the following table, most serious first.
      - minor
      - Removed.
      - git grep read_op.
+   * - 125
+     - The removal of read_op took the solver options of the guessed
+       operating point (GUESSED) with it, and two prediction tests failed
+       with a NameError in a clean-clone run on two cores.
+     - major
+     - Fixed: the options are back in haavo/operating.py.
+     - tests/test_predict.py, sample prediction and nominal operating point.
