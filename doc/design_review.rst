@@ -1466,7 +1466,8 @@ following table, most serious first.
 The cases below were found while the symbol was placed in an xschem testbench
 and the Verilog-A model was written and compared with the extracted netlist
 (tests/test_symbol_in_use.py, tests/test_veriloga.py). The model's errors
-against the extracted netlist, from the trim bench on both, are listed in
+against the extracted netlist, from the trim bench on both at tt and ss_hot
+as tests/test_veriloga.py runs it, on the layout of 8279.8 um2, are listed in
 the following table.
 
 .. list-table::
@@ -1480,7 +1481,7 @@ the following table.
      - +0.27 to +0.68 dB
      - +0.09 to +0.30 dB
    * - Unity-gain frequency, model and layout
-     - 7.86 and 7.53 MHz (+4.4 %)
+     - 7.87 and 7.54 MHz (+4.4 %)
      - 6.13 and 5.88 MHz (+4.2 %)
    * - Phase margin, model and layout
      - 66.7 and 64.0 degrees
