@@ -3,12 +3,8 @@
 # VBE tables of the kit's npn13G2 device
 # ==============================================================================
 import math
-import os
 import re
-import subprocess
 import sys
-import threading
-import time
 import zipfile
 from pathlib import Path
 
@@ -164,53 +160,15 @@ def build(corners=CORNERS, folder=FOLDER, kit=measure.KIT, temps=TEMPS, out=sys.
     for corner in corners:
         check_corner(library, corner)
     folder = Path(folder)
-    started = time.monotonic()
-    lock = threading.Lock()
+    written = []
 
-    def report(text):
-        with lock:
-            print(text, file=out, flush=True)
+    def assembler(corner):
+        return lambda run_folder: written.append(_assemble(run_folder, corner, temps, folder, library))
 
-    runs = {}
-    for corner in corners:
-        run_folder = folder / "run" / f"{DEVICE}_{corner}"
-        run_folder.mkdir(parents=True, exist_ok=True)
-        for old in run_folder.glob("*.raw"):
-            old.unlink()
-        (run_folder / f"bipolar_{corner}.sp").write_text(deck(library, corner, temps))
-        measure.kit_init(run_folder)
-        environment = dict(os.environ, PDK=kit, SPICE_USERINIT_DIR=str(run_folder), OMP_NUM_THREADS="1")
-        process = subprocess.Popen(["ngspice", "-b", f"bipolar_{corner}.sp"], cwd=run_folder, env=environment,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-        follower = threading.Thread(target=_follow, args=(process, run_folder, corner))
-        follower.start()
-        runs[corner] = (process, run_folder, follower)
-
-    failures, written = [], []
-    for corner, (process, run_folder, follower) in runs.items():
-        follower.join()
-        process.wait()
-        log_path = run_folder / f"bipolar_{corner}.log"
-        try:
-            measure.check_log(log_path.read_text(errors="replace"), temps, log_path, "tables done")
-            if process.returncode:
-                raise BipolarError(f"ngspice exited with {process.returncode}; see {run_folder}")
-            written.append(_assemble(run_folder, corner, temps, folder, library))
-        except (TableError, measure.BenchError) as error:
-            failures.append(f"{corner}: {error}")
-            continue
-        for raw in run_folder.glob("*.raw"):
-            raw.unlink()
-        report(f"{DEVICE} {corner}: written after {time.monotonic() - started:.1f} s")
-    if failures:
-        raise BipolarError("; ".join(failures))
+    decks = {corner: (folder / "run" / f"{DEVICE}_{corner}", f"bipolar_{corner}", deck(library, corner, temps),
+                      assembler(corner)) for corner in corners}
+    tables.run_decks(decks, kit, temps, DEVICE, BipolarError, out)
     return written
-
-
-def _follow(process, run_folder, corner):
-    with open(run_folder / f"bipolar_{corner}.log", "w") as log:
-        for line in process.stdout:
-            log.write(line)
 
 
 def _assemble(run_folder, corner, temps, folder, library):

@@ -214,6 +214,60 @@ def sweep_values(raw, path, shapes, vsb, vds):
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
+def run_decks(decks, kit, temps, label, error=TableError, out=sys.stdout, progress=None):
+    """One ngspice process with one thread for each corner's deck, side by
+    side. decks maps a corner to (run folder, deck name, deck text,
+    assemble), and assemble(run_folder) runs once the corner's log ends with
+    'tables done'. progress(corner, line) gives a line to report, or None."""
+    started = time.monotonic()
+    lock = threading.Lock()
+
+    def report(text):
+        with lock:
+            print(text, file=out, flush=True)
+
+    def follow(corner, process, log_path):
+        with open(log_path, "w") as log:
+            for line in process.stdout:
+                log.write(line)
+                if progress and (text := progress(corner, line)):
+                    report(text)
+
+    runs = {}
+    for corner, (run_folder, name, text, _) in decks.items():
+        run_folder.mkdir(parents=True, exist_ok=True)
+        for old in run_folder.glob("*.raw"):
+            old.unlink()
+        (run_folder / f"{name}.sp").write_text(text)
+        measure.kit_init(run_folder)
+        environment = dict(os.environ, PDK=kit, SPICE_USERINIT_DIR=str(run_folder), OMP_NUM_THREADS="1")
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run_folder, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+        follower = threading.Thread(target=follow, args=(corner, process, run_folder / f"{name}.log"))
+        follower.start()
+        runs[corner] = process, follower
+
+    failures = []
+    for corner, (process, follower) in runs.items():
+        run_folder, name, _, assemble = decks[corner]
+        follower.join()
+        process.wait()
+        log_path = run_folder / f"{name}.log"
+        try:
+            measure.check_log(log_path.read_text(errors="replace"), temps, log_path, "tables done")
+            if process.returncode:
+                raise error(f"ngspice exited with {process.returncode}; see {run_folder}")
+            assemble(run_folder)
+        except (TableError, measure.BenchError) as failure:
+            failures.append(f"{corner}: {failure}")
+            continue
+        for raw in run_folder.glob("*.raw"):
+            raw.unlink()
+        report(f"{label} {corner}: written after {time.monotonic() - started:.1f} s")
+    if failures:
+        raise error("; ".join(failures))
+
+
 def build(corners=CORNERS, design=None, folder=FOLDER, kit=measure.KIT, temps=TEMPS, out=sys.stdout):
     """Tables of every corner, one ngspice process with one thread each, side by side."""
     library = kit_library(kit)
@@ -223,58 +277,24 @@ def build(corners=CORNERS, design=None, folder=FOLDER, kit=measure.KIT, temps=TE
         check_corner(library, corner)
     shapes = geometries(design)
     folder = Path(folder)
-    started = time.monotonic()
-    lock = threading.Lock()
+    total = len(temps) * len(VSB)
+    counts = dict.fromkeys(corners, 0)
 
-    def report(text):
-        with lock:
-            print(text, file=out, flush=True)
+    def progress(corner, line):
+        if not line.startswith("progress "):
+            return None
+        counts[corner] += 1
+        if counts[corner] % len(VSB):
+            return None
+        return f"tables {corner}: {line[9:].split(' vsb')[0].strip()} done ({counts[corner]} of {total} sweeps)"
 
-    runs = {}
-    for corner in corners:
-        run_folder = folder / "run" / corner
-        run_folder.mkdir(parents=True, exist_ok=True)
-        for old in run_folder.glob("*.raw"):
-            old.unlink()
-        (run_folder / f"tables_{corner}.sp").write_text(deck(library, corner, shapes, temps))
-        measure.kit_init(run_folder)
-        environment = dict(os.environ, PDK=kit, SPICE_USERINIT_DIR=str(run_folder), OMP_NUM_THREADS="1")
-        process = subprocess.Popen(["ngspice", "-b", f"tables_{corner}.sp"], cwd=run_folder, env=environment,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-        runs[corner] = (process, run_folder, threading.Thread(target=_follow, args=(process, run_folder, corner,
-                                                                                   len(temps) * len(VSB), report)))
-        runs[corner][2].start()
+    def assembler(corner):
+        return lambda run_folder: _assemble(run_folder, corner, shapes, temps, folder, library)
 
-    failures = []
-    for corner, (process, run_folder, follower) in runs.items():
-        follower.join()
-        process.wait()
-        log = (run_folder / f"tables_{corner}.log").read_text(errors="replace")
-        try:
-            measure.check_log(log, temps, run_folder / f"tables_{corner}.log", "tables done")
-            if process.returncode:
-                raise TableError(f"ngspice exited with {process.returncode}; see {run_folder}")
-            _assemble(run_folder, corner, shapes, temps, folder, library)
-        except (TableError, measure.BenchError) as error:
-            failures.append(f"{corner}: {error}")
-            continue
-        for raw in run_folder.glob("*.raw"):
-            raw.unlink()
-        report(f"tables {corner}: written after {time.monotonic() - started:.1f} s")
-    if failures:
-        raise TableError("; ".join(failures))
+    decks = {corner: (folder / "run" / corner, f"tables_{corner}", deck(library, corner, shapes, temps),
+                      assembler(corner)) for corner in corners}
+    run_decks(decks, kit, temps, "tables", out=out, progress=progress)
     return [folder / file_name(corner, temp) for corner in corners for temp in temps]
-
-
-def _follow(process, run_folder, corner, total, report):
-    done = 0
-    with open(run_folder / f"tables_{corner}.log", "w") as log:
-        for line in process.stdout:
-            log.write(line)
-            if line.startswith("progress "):
-                done += 1
-                if done % len(VSB) == 0:
-                    report(f"tables {corner}: {line[9:].split(' vsb')[0].strip()} done ({done} of {total} sweeps)")
 
 
 def _assemble(run_folder, corner, shapes, temps, folder, library):
