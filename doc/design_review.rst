@@ -1581,6 +1581,12 @@ listed in the following table, most serious first.
      - Severity
      - Fix, or reason for none
      - Test or run
+   * - 126
+     - The documents let one trim code serve every die, the bias fall after
+       the trim, and the model's accuracy stand at any bias.
+     - major
+     - Stated in the datasheet, Sections 2, 3 and 9, and the README.
+     - None: documents only.
    * - 107
      - The offset misses its stretch limit of 3 mV: 3.48 mV at 3 sigma over
        the 20 samples at tt.

@@ -48,10 +48,13 @@ The pins are listed in the following table.
      - output common mode, 0.6 V
    * - ibias
      - input
-     - bias current of 1 uA, sunk by the block
+     - bias current of 1 uA, sunk by the block, held at the value of the
+       trim over temperature and supply. A bias that falls after the trim
+       latches the stage.
    * - trim[5:0]
      - input
-     - trim code, binary, tied to vdd or vss
+     - trim code of the die, binary, tied to vdd or vss (the die's own
+       trimmed code, Section 5)
    * - vdd, vss
      - supply
      - 1.2 V supply and ground
@@ -60,8 +63,10 @@ The pins are listed in the following table.
 =======================
 
 The conditions of the sign-off are listed in the following table. The trim
-is made once at 27 C and 1.2 V, and every row must then hold at the
-trimmed code at the corner's own supply and temperature.
+is made once on each die at 27 C and 1.2 V, and every row must then hold at
+that die's trimmed code at the corner's own supply and temperature. One code
+tied for every die is not covered, and a slow die latches at -40 C with the
+typical code 24.
 
 .. list-table::
    :header-rows: 1
@@ -205,10 +210,11 @@ The hand-over views are listed in the following table.
      - veriloga/amplifier.va, build/veriloga/amplifier.osdi
      - python3 -m haavo.views.veriloga
 
-The Verilog-A model is held to the extracted netlist at tt and ss_hot by
-tests/test_veriloga.py: the gain at each level within 1 dB, the unity-gain
-frequency within 10 %, the phase margin within 5 degrees and the latch code
-within one code.
+The Verilog-A model is held to the extracted netlist at tt and ss_hot, at an
+ibias of exactly 1 uA, by tests/test_veriloga.py: the gain at each level
+within 1 dB, the unity-gain frequency within 10 %, the phase margin within
+5 degrees and the latch code within one code. The model does not follow the
+current at its ibias pin, so this accuracy holds only at that bias.
 
 10. Measurement
 ===============

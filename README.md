@@ -93,8 +93,10 @@ transconductance at the seven output levels at the trimmed code, their change
 with the code and with temperature between 27 C and the corner's own, the
 second pole, the supply current, the common-mode output conductance and the
 output limits. Past the latch code its output conductance is negative, so a
-loop around it latches where the transistors would. ngspice loads it from its
-start-up file, and a netlist then uses it through a model card:
+loop around it latches where the transistors would. The model holds at an
+ibias of exactly 1 uA and does not follow the current at its ibias pin.
+ngspice loads it from its start-up file, and a netlist then uses it through
+a model card:
 
 ```
 * .spiceinit
